@@ -1,0 +1,32 @@
+TCLSH ?= tclsh
+
+# an IIN given on the command line is checked even when it is empty
+ifeq ($(origin IIN),command line)
+TYP_ARGS = --iin '$(IIN)'
+endif
+
+.PHONY: all rtl typ corners test layout model logic datasheet clean
+
+all: rtl
+
+rtl: build/rtl/haicur_cosim.vvp
+
+build/rtl/haicur_cosim.vvp: rtl/haicur_seq.sv rtl/haicur_cosim.sv scripts/rtl.tcl
+	$(TCLSH) scripts/rtl.tcl
+
+typ:
+	$(TCLSH) scripts/typ.tcl --check $(TYP_ARGS)
+	$(MAKE) --no-print-directory rtl
+	$(TCLSH) scripts/typ.tcl $(TYP_ARGS)
+
+corners: rtl
+	$(TCLSH) scripts/corners.tcl
+
+test: rtl
+	$(TCLSH) scripts/test.tcl
+
+layout model logic datasheet:
+	@$(TCLSH) scripts/notyet.tcl $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,139 @@
+haicur adc bench, one conversion of the whole converter with the co-simulated sequencer
+.param iin=5u fs=500e3 reference=10u
+.param fast={fs > 750e3 ? 1 : 0}
+.param input_periods={fast ? 1 : 5}
+.param frame_periods={30 + 2 * input_periods}
+.param period={1 / (frame_periods * fs)}
+.option num_threads=1
+.include "cells/core.spice"
+.include "cells/haicur.spice"
+
+* supplies, the clock buffer on its own bench supply
+vvdd VDD VSS {vdd}
+vvss VSS 0 0
+vclock_supply vdd_clock 0 {vdd}
+
+* pixel column: norton source of 200 MOhm and 1 pF
+iin VSS IIN {iin}
+rcolumn IIN VSS 200meg
+ccolumn IIN VSS 1p
+
+* reference: 10 uA into the pin from a 100 MOhm norton source
+iref VSS IREF {reference}
+rref IREF VSS 100meg
+
+* clock with 0.5 ns edges through a kit buffer, first rising edge one period in
+vclock clock_source VSS pulse(0 {vdd} {period} 0.5n 0.5n {period / 2 - 0.5n} {period})
+rclock clock_source clock_in 50
+xclock clock_in VSS VSS vdd_clock vdd_clock clock sky130_fd_sc_hd__buf_4
+
+* reset, run and frame select
+vreset reset_n VSS pwl(0 0 {0.2 * period} 0 {0.2 * period + 0.5n} {vdd})
+vrun run VSS pwl(0 0 {0.3 * period} 0 {0.3 * period + 0.5n} {vdd})
+vfast fast VSS {fast * vdd}
+
+* sequencer in icarus, every bridge delay and edge set
+abridge_in [clock reset_n run fast q] [clock_d reset_d run_d fast_d q_d] to_digital
+.model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+
+asequencer [clock_d reset_d run_d fast_d q_d]
++ [en15_d en14_d en13_d en12_d en11_d en10_d en9_d en8_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d
++ dout_d dvalid_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d eoc_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/haicur_cosim.vvp"] delay=0.3n
+
+abridge_out [en0_d en1_d en2_d en3_d en4_d en5_d en6_d en7_d en8_d en9_d en10_d en11_d en12_d en13_d en14_d en15_d
++ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d eoc_d]
++ [en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
++ code7 code6 code5 code4 code3 code2 code1 code0 eoc] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=0.1n t_fall=0.1n
+
+* converter
+xadc IIN IREF VDD VSS en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 q haicur
+
+.csparam period={period}
+.csparam input_periods={input_periods}
+.csparam frame_periods={frame_periods}
+.csparam vdd_value={vdd}
+.csparam iref_value={reference}
+
+.control
+set num_threads=1
+save i(vvdd) v(xadc.BUS) v(xadc.CMP) code7 code6 code5 code4 code3 code2 code1 code0 eoc
+let stop = (frame_periods + 1.6) * period
+tran 0.5n $&stop
+
+* code word half a period after the frame's last edge, while eoc is high
+let start = period
+let read_time = start + (frame_periods + 0.5) * period
+meas tran eoc_v find v(eoc) at=$&read_time
+meas tran code7_v find v(code7) at=$&read_time
+meas tran code6_v find v(code6) at=$&read_time
+meas tran code5_v find v(code5) at=$&read_time
+meas tran code4_v find v(code4) at=$&read_time
+meas tran code3_v find v(code3) at=$&read_time
+meas tran code2_v find v(code2) at=$&read_time
+meas tran code1_v find v(code1) at=$&read_time
+meas tran code0_v find v(code0) at=$&read_time
+
+* mean supply power over the frame
+let frame_end = start + frame_periods * period
+meas tran supply_a avg i(vvdd) from=$&start to=$&frame_end
+let power_uw = -supply_a * vdd_value * 1e6
+
+* bus and cmp extremes, settled part of each phase
+let bus_s_min_v = vdd_value
+let bus_s_max_v = 0
+let bus_r_min_v = vdd_value
+let bus_r_max_v = 0
+let cmp_min_v = vdd_value
+let cmp_max_v = 0
+let cycle = 0
+while cycle < 8
+  let sum_from = start + (2 * input_periods + 4 * cycle + 0.2) * period
+  let sum_to = sum_from + 0.8 * period
+  meas tran low min v(xadc.BUS) from=$&sum_from to=$&sum_to
+  meas tran high max v(xadc.BUS) from=$&sum_from to=$&sum_to
+  if low < bus_s_min_v
+    let bus_s_min_v = low
+  end
+  if high > bus_s_max_v
+    let bus_s_max_v = high
+  end
+  let compare_from = sum_from + period
+  let compare_to = sum_to + period
+  meas tran low min v(xadc.CMP) from=$&compare_from to=$&compare_to
+  meas tran high max v(xadc.CMP) from=$&compare_from to=$&compare_to
+  if low < cmp_min_v
+    let cmp_min_v = low
+  end
+  if high > cmp_max_v
+    let cmp_max_v = high
+  end
+  if cycle < 7
+    foreach offset 2 3
+      let residue_from = sum_from + $offset * period
+      let residue_to = sum_to + $offset * period
+      meas tran low min v(xadc.BUS) from=$&residue_from to=$&residue_to
+      meas tran high max v(xadc.BUS) from=$&residue_from to=$&residue_to
+      if low < bus_r_min_v
+        let bus_r_min_v = low
+      end
+      if high > bus_r_max_v
+        let bus_r_max_v = high
+      end
+    end
+  end
+  let cycle = cycle + 1
+end
+
+echo "vdd_v = $&vdd_value"
+echo "iref_a = $&iref_value"
+echo "power_uw = $&power_uw"
+echo "bus_s_min_v = $&bus_s_min_v"
+echo "bus_s_max_v = $&bus_s_max_v"
+echo "bus_r_min_v = $&bus_r_min_v"
+echo "bus_r_max_v = $&bus_r_max_v"
+echo "cmp_min_v = $&cmp_min_v"
+echo "cmp_max_v = $&cmp_max_v"
+.endc
+.end

@@ -1,0 +1,47 @@
+comparator transimpedance stage, loop gain by double injection
+.option num_threads=1
+
+vdd vdd 0 {vdd}
+
+* a whole comparator is placed so that the cell file, with its stage subcircuits, is loaded
+xwhole spare vdd 0 0 qspare cmp
+cspare spare 0 45f
+
+xbias pbias vdd 0 cmp_bias
+xtia gate fb out pbias vdd 0 cmp_tia
+
+* loop broken at the input gate by a series voltage and a shunt current injection, both zero at dc
+vinj gate fb dc 0 ac 0
+iinj 0 fb dc 0 ac 0
+
+* cmp loads: wire, s/h3 and iref output capacitance estimate, 1 GOhm source
+cwire fb 0 15f
+cload fb 0 30f
+rsource fb 0 1g
+
+* latch input device on the stage output
+xlatch 0 out 0 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+.control
+alter vinj acmag=1
+ac dec 40 1k 10g
+alter vinj acmag=0
+alter @iinj[acmag]=1
+ac dec 40 1k 10g
+
+* combine the two injections
+let tv = -ac1.v(fb)/ac1.v(gate)
+let ix = -i(vinj)
+let ti = (1 - ix)/ix
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+
+meas ac fcross when loop_db=0
+meas ac phase_cross find loop_deg when loop_db=0
+let pm_deg = 180 + phase_cross
+let dc_loop_db = loop_db[0]
+echo pm_deg = $&pm_deg
+echo dc_loop_db = $&dc_loop_db
+.endc
+.end

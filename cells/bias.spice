@@ -1,0 +1,24 @@
+* unit rule: pfet_01v8_lvt W = 8 L = 2 under VBP, with a pfet_01v8_lvt W = 8 L = 2 cascode
+* under VBPC, carries 2 uA (0.25 uA per um of width). nfet_01v8 W = 4 L = 2
+* under VBN, with an nfet_01v8 W = 4 L = 2 cascode under VBNC, carries 2 uA (0.5 uA per um).
+* every branch hangs off the IBIAS diode, so there is no loop and no start-up state.
+
+.subckt bias IBIAS VDD VSS VBP VBPC VBN VBNC
+
+* input diode
+xpin IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ five units for the 10 uA leg
+rstrap IBIAS VBP sky130_fd_pr__res_generic_m1 w=0.5 l=2 $ metal strap joining the two pins
+
+* vbn
+xpn VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
+xnn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+
+* vbnc
+xpnc VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
+xnnc VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ puts the unit nmos near 0.2 V drain-source at every corner
+
+* vbpc
+xppc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts the unit pmos near 0.25 V source-drain at every corner
+xnpcc npc VBNC VBPC VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit cascode
+xnpc npc VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+.ends

@@ -1,0 +1,129 @@
+.subckt drivers EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 VDD VSS
++ S1 S1B O1 O1B P1 P1B S2 S2B O2 O2B P2 P2B S3 S3B OX OXB OC OCB P3 P3B
++ RX RXB RC RCB RD RDB IN INB PK PKB STROBE
+
+* gate switches
+* each opens as soon as its enable falls and closes one clkdlybuf4s50 after it rises, so a memory
+* that stops sampling is isolated before the next one starts
+xlate0 EN0 VSS VSS VDD VDD s1_late sky130_fd_sc_hd__clkdlybuf4s50_1 $ about 0.4 ns at tt from 8 devices
+xnand0 EN0 s1_late VSS VSS VDD VDD S1B sky130_fd_sc_hd__nand2_1 $ drives SB, one dummy gate and 10 fF
+xinv0 S1B VSS VSS VDD VDD S1 sky130_fd_sc_hd__inv_2 $ _2 keeps S within about 0.1 ns of SB
+xlate3 EN3 VSS VSS VDD VDD s2_late sky130_fd_sc_hd__clkdlybuf4s50_1
+xnand3 EN3 s2_late VSS VSS VDD VDD S2B sky130_fd_sc_hd__nand2_1
+xinv3 S2B VSS VSS VDD VDD S2 sky130_fd_sc_hd__inv_2
+xlate6 EN6 VSS VSS VDD VDD s3_late sky130_fd_sc_hd__clkdlybuf4s50_1
+xnand6 EN6 s3_late VSS VSS VDD VDD S3B sky130_fd_sc_hd__nand2_1
+xinv6 S3B VSS VSS VDD VDD S3 sky130_fd_sc_hd__inv_2
+
+* steering switches
+* each closes one clkdlybuf4s50 after its enable rises and opens three after it falls, so on any
+* edge the switches that close do so before the others open and a held memory never floats
+xfirst1 EN1 VSS VSS VDD VDD o1_1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ sets the close delay
+xsecond1 o1_1 VSS VSS VDD VDD o1_2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ with the third, sets the open delay
+xthird1 o1_2 VSS VSS VDD VDD o1_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xnor1 o1_1 o1_3 VSS VSS VDD VDD O1B sky130_fd_sc_hd__nor2_1 $ drives B, one dummy gate and 10 fF
+xinv1 O1B VSS VSS VDD VDD O1 sky130_fd_sc_hd__inv_2 $ _2 keeps the true drive close to B
+
+xfirst2 EN2 VSS VSS VDD VDD p1_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsecond2 p1_1 VSS VSS VDD VDD p1_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xthird2 p1_2 VSS VSS VDD VDD p1_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xnor2 p1_1 p1_3 VSS VSS VDD VDD P1B sky130_fd_sc_hd__nor2_1
+xinv2 P1B VSS VSS VDD VDD P1 sky130_fd_sc_hd__inv_2
+
+xfirst4 EN4 VSS VSS VDD VDD o2_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsecond4 o2_1 VSS VSS VDD VDD o2_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xthird4 o2_2 VSS VSS VDD VDD o2_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xnor4 o2_1 o2_3 VSS VSS VDD VDD O2B sky130_fd_sc_hd__nor2_1
+xinv4 O2B VSS VSS VDD VDD O2 sky130_fd_sc_hd__inv_2
+
+xfirst5 EN5 VSS VSS VDD VDD p2_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsecond5 p2_1 VSS VSS VDD VDD p2_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xthird5 p2_2 VSS VSS VDD VDD p2_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xnor5 p2_1 p2_3 VSS VSS VDD VDD P2B sky130_fd_sc_hd__nor2_1
+xinv5 P2B VSS VSS VDD VDD P2 sky130_fd_sc_hd__inv_2
+
+xfirst7 EN7 VSS VSS VDD VDD ox_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsecond7 ox_1 VSS VSS VDD VDD ox_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xthird7 ox_2 VSS VSS VDD VDD ox_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xnor7 ox_1 ox_3 VSS VSS VDD VDD OXB sky130_fd_sc_hd__nor2_1
+xinv7 OXB VSS VSS VDD VDD OX sky130_fd_sc_hd__inv_2
+
+xfirst8 EN8 VSS VSS VDD VDD oc_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsecond8 oc_1 VSS VSS VDD VDD oc_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xthird8 oc_2 VSS VSS VDD VDD oc_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xnor8 oc_1 oc_3 VSS VSS VDD VDD OCB sky130_fd_sc_hd__nor2_1
+xinv8 OCB VSS VSS VDD VDD OC sky130_fd_sc_hd__inv_2
+
+xfirst9 EN9 VSS VSS VDD VDD p3_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsecond9 p3_1 VSS VSS VDD VDD p3_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xthird9 p3_2 VSS VSS VDD VDD p3_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xnor9 p3_1 p3_3 VSS VSS VDD VDD P3B sky130_fd_sc_hd__nor2_1
+xinv9 P3B VSS VSS VDD VDD P3 sky130_fd_sc_hd__inv_2
+
+xfirst10 EN10 VSS VSS VDD VDD rx_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsecond10 rx_1 VSS VSS VDD VDD rx_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xthird10 rx_2 VSS VSS VDD VDD rx_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xnor10 rx_1 rx_3 VSS VSS VDD VDD RXB sky130_fd_sc_hd__nor2_1
+xinv10 RXB VSS VSS VDD VDD RX sky130_fd_sc_hd__inv_2
+
+xfirst11 EN11 VSS VSS VDD VDD rc_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsecond11 rc_1 VSS VSS VDD VDD rc_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xthird11 rc_2 VSS VSS VDD VDD rc_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xnor11 rc_1 rc_3 VSS VSS VDD VDD RCB sky130_fd_sc_hd__nor2_1
+xinv11 RCB VSS VSS VDD VDD RC sky130_fd_sc_hd__inv_2
+
+xfirst12 EN12 VSS VSS VDD VDD rd_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsecond12 rd_1 VSS VSS VDD VDD rd_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xthird12 rd_2 VSS VSS VDD VDD rd_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xnor12 rd_1 rd_3 VSS VSS VDD VDD RDB sky130_fd_sc_hd__nor2_1
+xinv12 RDB VSS VSS VDD VDD RD sky130_fd_sc_hd__inv_2
+
+xfirst13 EN13 VSS VSS VDD VDD in_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsecond13 in_1 VSS VSS VDD VDD in_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xthird13 in_2 VSS VSS VDD VDD in_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xnor13 in_1 in_3 VSS VSS VDD VDD INB sky130_fd_sc_hd__nor2_1
+xinv13 INB VSS VSS VDD VDD IN sky130_fd_sc_hd__inv_2
+
+xfirst14 EN14 VSS VSS VDD VDD pk_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsecond14 pk_1 VSS VSS VDD VDD pk_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xthird14 pk_2 VSS VSS VDD VDD pk_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xnor14 pk_1 pk_3 VSS VSS VDD VDD PKB sky130_fd_sc_hd__nor2_1
+xinv14 PKB VSS VSS VDD VDD PK sky130_fd_sc_hd__inv_2
+
+* strobe
+xbuf15 EN15 VSS VSS VDD VDD STROBE sky130_fd_sc_hd__buf_2 $ buffered only, the latch times itself from this edge
+
+* wire-load estimates
+cwire_s1 S1 VSS 10f
+cwire_s1b S1B VSS 10f
+cwire_o1 O1 VSS 10f
+cwire_o1b O1B VSS 10f
+cwire_p1 P1 VSS 10f
+cwire_p1b P1B VSS 10f
+cwire_s2 S2 VSS 10f
+cwire_s2b S2B VSS 10f
+cwire_o2 O2 VSS 10f
+cwire_o2b O2B VSS 10f
+cwire_p2 P2 VSS 10f
+cwire_p2b P2B VSS 10f
+cwire_s3 S3 VSS 10f
+cwire_s3b S3B VSS 10f
+cwire_ox OX VSS 10f
+cwire_oxb OXB VSS 10f
+cwire_oc OC VSS 10f
+cwire_ocb OCB VSS 10f
+cwire_p3 P3 VSS 10f
+cwire_p3b P3B VSS 10f
+cwire_rx RX VSS 10f
+cwire_rxb RXB VSS 10f
+cwire_rc RC VSS 10f
+cwire_rcb RCB VSS 10f
+cwire_rd RD VSS 10f
+cwire_rdb RDB VSS 10f
+cwire_in IN VSS 10f
+cwire_inb INB VSS 10f
+cwire_pk PK VSS 10f
+cwire_pkb PKB VSS 10f
+cwire_strobe STROBE VSS 10f
+
+.ends

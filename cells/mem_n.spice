@@ -1,0 +1,29 @@
+.subckt mem_n BUS PARKP VDD VSS VBP VBPC S SB O OB P PB
+
+* memory transistor and hold capacitor
+xm1 drain hold VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ overdrive near 0.25 V at 18 uA, so top-current gm stays low enough for the hold coupling
+xch hold VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF with the gate, tau under 4.5 ns at 8 uA
+cwire hold out 10a $ wire-load estimate, hold node to output
+
+* regulated cascode
+xm2 out gate2 drain VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a low saturation voltage above the drain at 0.6 V
+xm3 gate2 drain VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 0.5 uA holds the drain near 0.45 V at ss_cold
+xm3l gate2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA by the bias unit rule
+
+* bias sources
+xja source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, 2 uA into the output keeps xm2 on at zero output
+xjac out VBPC source VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long unit cascode for the output resistance
+xjb drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three units, 6 uA into the regulated drain
+
+* gate switch and half-size dummy
+xsn out S hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the least lvt width so the dummy can be half
+xsp out SB hold VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nmos width, so the residual charges of the pair cancel at tt
+xdn hold SB hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of xsn
+xdp hold S hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of xsp
+
+* steering to bus and park
+xon out O BUS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt against the dead zone at ss_cold, 50 mV drop at 10 uA
+xop out OB BUS VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt against the dead zone at ss_cold
+xpn out P PARKP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xon
+xpp out PB PARKP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xop
+.ends
