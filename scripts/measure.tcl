@@ -45,7 +45,7 @@ proc measure::figures {path} {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(.*)$} $line -> name raw rest]} { continue }
         if {[catch {value $raw} number]} { error "$path: figure $name has no number: '$raw'" }
         # ngspice's measure adds its window after the value
-        if {![regexp {^(\s+(from|to|at)=\s*\S+)*\s*$} $rest]} { error "$path: figure $name has more than a number: '$raw$rest'" }
+        if {![regexp {^(\s+(from|to|at|targ|trig)=\s*\S+)*\s*$} $rest]} { error "$path: figure $name has more than a number: '$raw$rest'" }
         dict set result $name $number
     }
     return $result

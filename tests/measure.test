@@ -42,6 +42,7 @@ test worst-empty {} -body { measure::worst {} } -returnCodes error -match glob -
 test figures-good {} -body { dict get [measure::figures $cases/adc_good.log] power_uw } -result 231.5
 test figures-garbled {} -body { measure::figures $cases/adc_garbled.log } -returnCodes error -match glob -result {*code5_v has no number*}
 test figures-measure-window {} -body { format %.4g [dict get [measure::figures $cases/adc_good.log] supply_a] } -result -0.0001118
+test figures-delay-window {} -body { format %.4g [dict get [measure::figures $cases/adc_good.log] s1_open] } -result 6.007e-10
 test figures-trailing-text {} -body { measure::figures $cases/adc_trailing.log } -returnCodes error -match glob -result {*power_uw has more than a number*}
 test figures-missing-file {} -body { measure::figures $cases/absent.log } -returnCodes error -match glob -result {no log*}
 test post-good {} -body { lrange [adc_post $cases/adc_good.log 5.3u] 2 end } -result {code 134 ideal 135 error_lsb 1 out_of_range 0}
