@@ -6,7 +6,7 @@ source [file join $root scripts measure.tcl]
 # the smoke deck needs the project root in place of $ROOT, and runs from the root for its includes
 proc run_smoke_deck {} {
     global root
-    set handle [open [file join $root tests cases cosim_drivers.sp]]
+    set handle [open [file join $root benches switch_order.sp]]
     set deck [string map [list {$ROOT} $root] [read $handle]]
     close $handle
     set folder [file join $root build tests]
