@@ -1,7 +1,7 @@
 .subckt mem_n BUS PARKP VDD VSS VBP VBPC S SB O OB P PB
 
 * memory transistor and hold capacitor
-xm1 drain hold VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ overdrive near 0.25 V at 18 uA, so top-current gm stays low enough for the hold coupling
+xm1 drain hold VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, so its gate adds to the hold capacitance and its drain resistance is high
 xch hold VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF with the gate, tau under 4.5 ns at 8 uA
 cwire hold out 10a $ wire-load estimate, hold node to output
 
@@ -11,8 +11,8 @@ xm3 gate2 drain VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=
 xm3l gate2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA by the bias unit rule
 
 * bias sources
-xja source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, 2 uA into the output keeps xm2 on at zero output
-xjac out VBPC source VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long unit cascode for the output resistance
+xja source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit at twice the length, 2 uA into the output
+xjac out VBPC source VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ double length, the source otherwise sets the output resistance
 xjb drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three units, 6 uA into the regulated drain
 
 * gate switch and half-size dummy

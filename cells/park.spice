@@ -9,12 +9,12 @@ xpkp IIN PKB PARKC VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd
 * parkc, replica of a sampling nmos memory at j_n + iin
 xcj parkc_source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ j_n, four units
 xcjc PARKC VBPC parkc_source VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit cascode
-xcm PARKC PARKC VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the memory transistor of mem_n
+xcm PARKC PARKC VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the memory transistor of mem_n
 
 * parkn, sinks a parked s/h3 at the residue-phase bus level
 xnj parkn_source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 uA standing, four units
 xnjc PARKN VBPC parkn_source VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit cascode
-xnm PARKN PARKN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica of the mem_n memory transistor
+xnm PARKN PARKN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of the mem_n memory transistor
 
 * parkp, sources a parked s/h1, s/h2 or the iref output at the sampling-phase bus level
 xpj parkp_source VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 uA standing, four units
