@@ -13,8 +13,8 @@ xmsp strobeb STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 
 * strongarm latch, evaluates while STROBE is high
 xmt tail strobeb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1 da out tail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ lvt to conduct at 0.7 V input and ss_cold, large for offset
-xm2 db ref tail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    $ matched to xm1
+xm1 da out tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ lvt to conduct at 0.7 V input and ss_cold, area for offset but small enough that its kickback recovers before the next strobe
+xm2 db ref tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ matched to xm1
 xm3 la lb da VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ l above minimum for matching
 xm4 lb la db VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5 la lb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ strong enough to resolve against the lvt pair
@@ -58,8 +58,8 @@ xmpb PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=
 
 .subckt cmp_tia GATE FB OUT PBIAS VDD VSS
 xmpl OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 8 uA load, twice the bias
-xmin OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ vgs near 0.7 V sets the trip point
-xrf OUT FB VSS sky130_fd_pr__res_high_po w=0.35 l=2154                                       $ 2 MOhm sets the transimpedance near zero
+xmin OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ vgs near 0.7 V sets the trip point, short to keep the gate load on CMP small
+xrf OUT FB VSS sky130_fd_pr__res_high_po w=0.35 l=1077                                       $ 1 MOhm sets the transimpedance near zero, short because its own capacitance slows recovery
 xmcn VDD OUT FB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ sources current into CMP when OUT rises
-xmcp FB FB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ sinks from CMP when OUT falls, wide for 0.1 V at 12 uA
+xmcp FB FB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ sinks from CMP when OUT falls, holds CMP within 0.1 V at 10 uA with little load on CMP
 .ends
