@@ -2,17 +2,18 @@
 
 * memory transistor and hold capacitor
 xm1 drain hold VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, so its gate adds to the hold capacitance and its drain resistance is high
-xch hold VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 0.2 pF with the gate, tau under 4.5 ns at 8 uA
+xch hold VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ hold capacitor, with the gate of xm1 about 0.3 pF
 cwire hold out 10a $ wire-load estimate, hold node to output
 
 * regulated cascode
 xm2 out gate2 drain VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a low saturation voltage above the drain at 0.6 V
 xm3 gate2 drain VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 0.5 uA holds the drain near 0.45 V at ss_cold
 xm3l gate2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA by the bias unit rule
+xcc gate2 VSS sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7 $ makes gate2 the dominant pole of the cascode loop, below the drain pole, which falls with the current of xm2 at zero held current
 
 * bias sources
-xja source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit at twice the length, 2 uA into the output
-xjac out VBPC source VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ double length, the source otherwise sets the output resistance
+xja source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ one unit at four times the length, 2 uA into the output, long because little headroom is left across it with the output at 1.2 V at ss_cold
+xjac out VBPC source VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ twice the unit ratio for headroom, not longer, because a longer cascode leaves a slow tail after each output step at ff_hot
 xjb drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three units, 6 uA into the regulated drain
 
 * gate switch and half-size dummy
