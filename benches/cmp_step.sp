@@ -1,9 +1,5 @@
 comparator recovery from large and small current steps in the compare phase
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd = 1.8
-.include cells/cmp.spice
-* ss_cold is section ss at 1.62 V and -20 C, ff_hot is section ff at 1.98 V and 85 C
 .option num_threads=1
 
 vdd vdd 0 {vdd}
