@@ -13,14 +13,14 @@ xcc gate2 VSS sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7 $ makes gate2 the dominant 
 
 * bias sources
 xja source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ one unit at four times the length, 2 uA into the output, long because little headroom is left across it with the output at 1.2 V at ss_cold
-xjac out VBPC source VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ twice the unit ratio for headroom, not longer, because a longer cascode leaves a slow tail after each output step at ff_hot
+xjac out VBPC source VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four times the unit ratio and short, so the source node settles fast when the held output steps up close to it at ff_hot. Shorter lengths lose output resistance at ss_cold
 xjb drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three units, 6 uA into the regulated drain
 
-* gate switch and half-size dummy
-xsn out S hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the least lvt width so the dummy can be half
-xsp out SB hold VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nmos width, so the residual charges of the pair cancel at tt
-xdn hold SB hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of xsn
-xdp hold S hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of xsp
+* gate switch and dummies
+xsn out S hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the least lvt width, so its dummy can be drawn
+xsp out SB hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ no wider than xsn, because a wider pmos half leaves a residue after its dummy that grows at ff_hot
+xdn hold SB hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.46 L=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 $ 0.55 of xsn, not half, because the hold node is the larger capacitance and takes more than half of the channel charge
+xdp hold S hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.465 L=0.35 ad=0.13485 as=0.13485 pd=1.51 ps=1.51 $ 0.55 of xsp, as xdn
 
 * steering to bus and park
 xon out O BUS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt against the dead zone at ss_cold, 50 mV drop at 10 uA
