@@ -1,31 +1,36 @@
 .subckt mem_p BUS CMP PARKN VDD VSS VBN VBNC S SB OX OXB OC OCB P PB
 
 * memory transistor and hold capacitor
-xm1 drain hold VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt keeps bus in the sampling phase above the nmos floor at ss_cold, narrow enough to hold gm near 0.2 mS at 28 uA
-xch hold VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ hold capacitor against vdd, the source of xm1
+xm1 drain hold VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt keeps bus above the nmos floor at ss_cold, wide enough to stay near saturation at 30 uA under the shift at ff_hot
+xch hold VDD sky130_fd_pr__cap_mim_m3_1 W=13 L=13 $ large enough that the 10 aF coupling allows over 100 MOhm at the top current, small enough for tau under 4.5 ns at the lowest
 cwire hold out 10a $ wire-load estimate, hold node to output
 
 * regulated cascode
-xm2 out gate2 drain VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a low saturation voltage, lvt so gate2 stays clear of the load
-xm3 gate2 drain VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near 0.2 V source-gate at ff_hot at 1 uA, so xm1 stays saturated at 28 uA
-xm3l gate2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA by the bias unit rule
+* the amplifier xm4 senses the drain through the follower xm3, because the vsg of a pmos amplifier alone moves too far over the corners and left xm1 in triode at ff_hot
+xm2 out gate2 drain VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for headroom at vdd-0.6 V and 22 uA, no wider so its gate keeps the loop fast
+xm3 VDD drain shift VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ level shift, sized with xm4 so xm1 stays near saturation at ff_hot and xm2 saturated at ss_cold
+xm3s shift VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA by the bias unit rule
+xm4 gate2 shift VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ standard vt, so the shift is the difference of an nmos and a pmos threshold
+xm4c gate2 VBNC load VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascoded load for loop gain
+xm4l load VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA by the bias unit rule
 
 * bias sinks
-xja source VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 2 uA from the output keeps xm2 on at zero output
-xjac out VBNC source VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long unit cascode for the output resistance
+xja source VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit at twice the length, 2 uA from the output
+xjac out VBNC source VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide so the sink stays saturated at vdd-1.2 V at ss_cold
 xjb drain VBN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three units, 6 uA from the regulated drain
 
 * gate switch and half-size dummy
-xsn out S hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the least lvt width so the dummy can be half
-xsp out SB hold VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nmos width, so the residual charges of the pair cancel at tt
-xdn hold SB hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of xsn
+* the nmos pair is twice as wide as in mem_n because this hold node sits near vdd-0.7 V, where the pmos channel charge would otherwise dominate
+xsn out S hold VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ balances the charge of xsp at the hold level at tt
+xsp out SB hold VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as in mem_n
+xdn hold SB hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of xsn
 xdp hold S hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of xsp
 
 * steering to bus, comparator and park
-xoxn out OX BUS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt against the dead zone at ss_cold
-xoxp out OXB BUS VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries up to 28 uA
-xocn out OC CMP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xoxn
-xocp out OCB CMP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xoxp
-xpn out P PARKN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xoxn
-xpp out PB PARKN VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xoxp
+xoxn out OX BUS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, its drop at 28 uA eats the headroom of xm2
+xoxp out OXB BUS VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xoxn
+xocn out OC CMP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt against the dead zone at ss_cold
+xocp out OCB CMP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xocn
+xpn out P PARKN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xocn
+xpp out PB PARKN VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xocn
 .ends

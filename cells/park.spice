@@ -19,5 +19,5 @@ xnm PARKN PARKN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58
 * parkp, sources a parked s/h1, s/h2 or the iref output at the sampling-phase bus level
 xpj parkp_source VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 uA standing, four units
 xpjc PARKP VBNC parkp_source VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode
-xpm PARKP PARKP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of the mem_p memory transistor
+xpm PARKP PARKP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of the mem_p memory transistor
 .ends
