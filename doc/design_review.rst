@@ -106,3 +106,56 @@ While the fixes were applied it was found that BUS could float for a few
 nanoseconds between a held memory leaving it and the next one joining. Gate
 switches now move at the clock edge and steering follows 1 to 2 ns later,
 close before open. The adc bench and the doubling row cover it.
+
+Findings of the second review
+-----------------------------
+
+A second reading of the plan and the specification, without simulation,
+gave four more cases. Each was then run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - At the Bj to Sj edge S/H2 stops sampling the current that S/H3 drives.
+       If S/H3's gate switch closed first, S/H2 would store a wrong current
+       (a 20 ps skew moves its gate 0.7 mV, about 95 nA). Opening OX instead
+       would leave S/H2 on BUS with no source.
+     - high
+     - The drivers open every gate switch at the clock edge and close one
+       only after a non-overlap delay, so S/H2 opens before S/H3 closes. OX
+       stays closed across the edge.
+     - gate_order and steer_order rows (switch_order bench, every corner),
+       tests/cosim.test
+   * - SR2
+     - The Iref mirror sets full scale untrimmed. A 3-sigma mirror error of
+       1.2 % would move the code at 9.8 uA by 3 LSB, and no mismatch run
+       contained the mirror.
+     - high
+     - The mirror's 3-sigma error is budgeted at 0.16 %, what the
+       input-referred budget leaves at full scale, and is run with 30
+       fixed-seed samples at every corner.
+     - iref_match row (open: 0.57 % at tt)
+   * - SR3
+     - The injection and coupling limits for layout were worked at the
+       lowest memory current and a 0.3 V swing. At the top current and the
+       ff_hot swing of 0.69 V, 8 aC and 13 aF give 5.7 nA and 6.4 nA, and
+       S/H1 and S/H2 alone exceed the doubling row.
+     - medium
+     - The limits are restated at the top current and the ff_hot swing, and
+       are part of the drawn core's description in signoff/pending.
+     - doubling and rout rows on the extracted core (pending)
+   * - SR4
+     - A rout bench that holds zero current passes while the memory fails at
+       full scale, because gm multiplies the hold-node coupling.
+     - medium
+     - The rout bench writes S/H1 and S/H2 with 0 and 10 uA and S/H3 with 0
+       and 20 uA, and reports the least resistance over the window and both
+       writes.
+     - rout_sh1, rout_sh2, rout_sh3
