@@ -4,6 +4,8 @@ haicur adc bench, one conversion of the whole converter with the co-simulated se
 .param input_periods={fast ? 1 : 5}
 .param frame_periods={30 + 2 * input_periods}
 .param period={1 / (frame_periods * fs)}
+* a fast frame has one-period input phases, so the frame before it pre-settles the column as in continuous conversion
+.param settle_frames={fast}
 .option num_threads=1
 .include "cells/core.spice"
 .include "cells/haicur.spice"
@@ -53,17 +55,18 @@ xadc IIN IREF VDD VSS en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en1
 .csparam period={period}
 .csparam input_periods={input_periods}
 .csparam frame_periods={frame_periods}
+.csparam settle_frames={settle_frames}
 .csparam vdd_value={vdd}
 .csparam iref_value={reference}
 
 .control
 set num_threads=1
 save i(vvdd) v(xadc.BUS) v(xadc.CMP) code7 code6 code5 code4 code3 code2 code1 code0 eoc
-let stop = (frame_periods + 1.6) * period
+let start = (1 + settle_frames * frame_periods) * period
+let stop = start + (frame_periods + 0.6) * period
 tran 0.5n $&stop
 
 * code word half a period after the frame's last edge, while eoc is high
-let start = period
 let read_time = start + (frame_periods + 0.5) * period
 meas tran eoc_v find v(eoc) at=$&read_time
 meas tran code7_v find v(code7) at=$&read_time
