@@ -10,21 +10,21 @@ cwire hold out 10a $ wire-load estimate, hold node to output
 xm2 out gate2 drain VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for headroom at vdd-0.6 V and 22 uA, no wider so its gate keeps the loop fast
 xm3 VDD drain shift VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ level shift, sized with xm4 so xm1 stays near saturation at ff_hot and xm2 saturated at ss_cold
 xm3s shift VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA by the bias unit rule
-xm4 gate2 shift VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ standard vt, so the shift is the difference of an nmos and a pmos threshold
-xm4c gate2 VBNC load VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascoded load for loop gain
-xm4l load VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA by the bias unit rule
+xm4 gate2 shift VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ standard vt, so the shift is the difference of an nmos and a pmos threshold. At 2 uA this width keeps the drain level of the 1 uA design, which xm2 needs at ss_cold
+xm4c gate2 VBNC load VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascoded load for loop gain
+xm4l load VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, two units, so the loop settles the output swing well inside the phase
 
 * bias sinks
 xja source VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit at twice the length, 2 uA from the output
-xjac out VBNC source VSS sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide so the sink stays saturated at vdd-1.2 V at ss_cold
+xjac out VBNC source VSS sky130_fd_pr__nfet_01v8 W=12 L=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ saturated at vdd-1.2 V at ss_cold. Its gate is the main load on vbnc, which every output swing kicks, so it is kept small
 xjb drain VBN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three units, 6 uA from the regulated drain
 
 * gate switch and half-size dummy
-* the nmos pair is twice as wide as in mem_n because this hold node sits near vdd-0.7 V, where the pmos channel charge would otherwise dominate
-xsn out S hold VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ balances the charge of xsp at the hold level at tt
-xsp out SB hold VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as in mem_n
+* the nmos pair is twice as wide as in mem_n and the pmos pair narrower, because this hold node sits 0.5 to 0.8 V below vdd, where the pmos channel charge would otherwise dominate
+xsn out S hold VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets the charge balance with xsp
+xsp out SB hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.96 L=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ narrow so the hold step stays small at ff_hot, where the hold node is nearest vdd
 xdn hold SB hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of xsn
-xdp hold S hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of xsp
+xdp hold S hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.48 L=0.35 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ half of xsp
 
 * steering to bus, comparator and park
 xoxn out OX BUS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, its drop at 28 uA eats the headroom of xm2
