@@ -66,8 +66,8 @@ Hold output resistance of S/H3
    with a cascoded load, so M1p's source-drain voltage is the difference of
    an nMOS and a pMOS threshold (0.36, 0.44 and 0.26 V at tt, ss_cold and
    ff_hot) and the loop gain is 43 to 52 dB. M1p is 20/1, the MIM 13 x 13,
-   the cascode 40/1 and the output sink's cascode 16/4. rout_sh3 reads 139,
-   110 and 110 MOhm.
+   the cascode 40/1 and the output sink's cascode 16/4 (12/3 after the
+   settling fix below). rout_sh3 read 139, 110 and 110 MOhm.
 
    A first candidate with M1p 32/2 met rout but its gate made the hold
    capacitance about 0.7 pF, so settling was too slow and the converter read
@@ -76,13 +76,27 @@ Hold output resistance of S/H3
    loop (cascode 40/0.5, amplifier at 2 to 4 uA) lost phase margin (19 to
    47 degrees) or output resistance at ff_hot.
 
-S/H3's slow tail at ff_hot
-   At ff_hot S/H3 still holds 42 to 94 nA too little into 0.9 V, so the
-   doubling row reads 52 to 150 nA there. DC output resistance, switch
-   leakage and the hold-node step were ruled out. M1p sits at 0.26 V, at its
-   saturation voltage at 30 uA, so a millivolt of drain error is tens of
-   nanoamperes, and the cascode loop, crossing at 14 MHz, has not settled the
-   kick of the 0.5 V output swing when the hold window closes.
+S/H3's settling at ff_hot
+   At ff_hot S/H3 held 42 to 94 nA too little into 0.9 V, the doubling row
+   read 52 to 150 nA, and in the converter S/H3 delivered too much current
+   early in the compare phase, so 4.98 uA decided its first bit as 1 and
+   read 131 for 127. Three causes of similar size were found. Each output
+   swing kicked VBNC by about 17 mV, which recovered in 20 to 40 ns through
+   the bias block's weak diode, and the 64 um2 gate of the output sink's
+   cascode was its largest load. The pMOS switch's charge dominated at
+   ff_hot, where the hold node sits about 0.5 V below VDD, and raised the
+   hold node by about 165 uV. The cascode loop crossed at only 14 MHz. The
+   amplifier now runs at 2 uA (load 4/2, xm4 5/1), the sink's cascode is
+   12/3, and the pMOS switch half is 0.96 um with its dummy at half. The
+   current 20 ns after S/H3 moves onto CMP is within 3 nA of its final
+   value at every corner, the doubling row reads at most 7.8, 14.7 and
+   10.9 nA at tt, ss_cold and ff_hot, and 4.98 uA reads 128 at ff_hot.
+
+   On the way, xm4 at 3/1 lowered the amplifier's drain by 35 mV and took
+   the cascode's headroom at VDD-0.6 V (rout 64 MOhm at ss_cold), a sink
+   cascode of 4/1 or 8/2 gave 91 to 99 MOhm, a wider M1p with a smaller MIM
+   put the cascode in triode at low current, and halving every gate switch
+   raised the ss_cold error to 92 nA.
 
 Level shift in front of a standard-threshold amplifier
    A first nMOS follower ahead of a pfet_01v8 amplifier in S/H3, sized
@@ -186,3 +200,16 @@ Measure windows in the log
    trig=), which the post script first rejected as a garbled figure. The
    reader now accepts exactly those words after the number and still rejects
    any other trailing text.
+
+Converter
+---------
+
+Fast frame
+   The 1 MS/s frame read 29 to 38 LSB high at tt. The bench measured the
+   first frame after reset, whose one-period input phases found the column's
+   1 pF still at its start-up voltage. The bench now measures the second
+   fast frame, after the first has left the column on PARKC as continuous
+   conversion does, and the error fell to 3 to 12 LSB over the eight
+   inputs. PARKC still sits about 15 to 20 mV below BUS in the input phases
+   (0.70 V against 0.718 V at tt), so the column's capacitance still
+   charges into the sampling memory. The stretch row stays missed.

@@ -36,7 +36,38 @@ so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). The gain of 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below was printed by `signoff run signoff/haicur.toml` on 2026-12-24, on the schematic (no block is drawn yet), with the cells of the commit that added this table. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Open rows are listed with their reasons in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| codes_typical, codes: worst code error on the eight inputs | at most 1 LSB | 1 | 1 | 1 | met |
+| codes_1msps (stretch): worst code error at 1 MS/s | at most 1 LSB | 12 | | | missed |
+| power at 5 uA | at most 350 uW | 209 | | | met |
+| doubling: worst error over five inputs | at most 20 nA | 7.8 | 14.7 | 10.9 | met |
+| rout_sh1, rout_sh2 | at least 100 MOhm | 139 | 111 | 128 | met |
+| rout_sh3 | at least 100 MOhm | 136 | 106 | 112 | met |
+| offset, 3-sigma bounds of 30 samples | within 20 nA | -16.2, +18.5 | -14.7, +16.3 | -24.5, +27.6 | missed at ff_hot |
+| nmem_sample_pm | at least 45 deg | 69.1 | 57.8 | 67.2 | met |
+| nmem_rgc_pm | at least 45 deg | 52.5 | 53.7 | 52.6 | met |
+| pmem_sample_pm | at least 45 deg | 63.6 | 52.7 | 64.7 | met |
+| pmem_rgc_pm | at least 45 deg | 61.7 | 60.6 | 66.7 | met |
+| tia_pm | at least 45 deg | 68.2 | 58.9 | 79.2 | met |
+| iref_match, 3-sigma bounds of 30 samples | within 0.16 % | -0.62, +0.52 | -0.69, +0.60 | -0.58, +0.45 | missed |
+| gate_order: S/H3 closes after S/H2 opens | at least 0.1 ns | 0.38 | 0.59 | 0.28 | met |
+| steer_order: park closes before bus opens | at least 0.1 ns | 0.74 | 1.27 | 0.56 | met |
+| cmp_recovery: wrong decisions in the step sequence | 0 | 0 | 0 | 0 | met |
+| model, sequencer bench, reset test, flow | | | | | not built |
+
+Codes from the same run, at 500 kS/s:
+
+| Iin (uA) | 0.2 | 1.3 | 2.9 | 4.98 | 5.02 | 6.7 | 8.1 | 9.8 |
+|---|---|---|---|---|---|---|---|---|
+| ideal | 5 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
+| tt | 5 | 33 | 74 | 128 | 129 | 172 | 208 | 251 |
+| ss_cold | 5 | 33 | 74 | 128 | 129 | 172 | 208 | 251 |
+| ff_hot | 5 | 33 | 74 | 128 | 129 | 172 | 208 | 251 |
+
+The codes above mid-scale read one high at every corner, which places the converter's input-referred error near +20 to +28 nA there. Supply power over a conversion at tt is 208 to 234 uW over the eight inputs (the sequencer's own power will come from the flow's report). BUS stays between 1.08 and 1.24 V while S/H3 samples and between 0.69 and 0.78 V in the residue phases at tt, and CMP between 0.37 and 0.84 V in the compare phases. Held-current noise has not been estimated yet.
 
 ## Set-up
 
