@@ -8,87 +8,87 @@
 xlate0 EN0 VSS VSS VDD VDD s1_late sky130_fd_sc_hd__clkdlybuf4s50_1 $ about 0.4 ns at tt from 8 devices
 xnand0 EN0 s1_late VSS VSS VDD VDD S1B sky130_fd_sc_hd__nand2_1 $ drives SB, one dummy gate and 10 fF
 xinv0 S1B VSS VSS VDD VDD S1 sky130_fd_sc_hd__inv_2 $ _2 keeps S within about 0.1 ns of SB
-xlate3 EN3 VSS VSS VDD VDD s2_late sky130_fd_sc_hd__clkdlybuf4s50_1
-xnand3 EN3 s2_late VSS VSS VDD VDD S2B sky130_fd_sc_hd__nand2_1
-xinv3 S2B VSS VSS VDD VDD S2 sky130_fd_sc_hd__inv_2
-xlate6 EN6 VSS VSS VDD VDD s3_late sky130_fd_sc_hd__clkdlybuf4s50_1
-xnand6 EN6 s3_late VSS VSS VDD VDD S3B sky130_fd_sc_hd__nand2_1
-xinv6 S3B VSS VSS VDD VDD S3 sky130_fd_sc_hd__inv_2
+xlate3 EN3 VSS VSS VDD VDD s2_late sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xnand3 EN3 s2_late VSS VSS VDD VDD S2B sky130_fd_sc_hd__nand2_1 $ as in the first channel
+xinv3 S2B VSS VSS VDD VDD S2 sky130_fd_sc_hd__inv_2 $ as in the first channel
+xlate6 EN6 VSS VSS VDD VDD s3_late sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xnand6 EN6 s3_late VSS VSS VDD VDD S3B sky130_fd_sc_hd__nand2_1 $ as in the first channel
+xinv6 S3B VSS VSS VDD VDD S3 sky130_fd_sc_hd__inv_2 $ as in the first channel
 
 * steering switches
 * each closes one clkdlybuf4s50 after its enable rises and opens three after it falls, so on any
 * edge the switches that close do so before the others open and a held memory never floats
 xfirst1 EN1 VSS VSS VDD VDD o1_1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ sets the close delay
 xsecond1 o1_1 VSS VSS VDD VDD o1_2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ with the third, sets the open delay
-xthird1 o1_2 VSS VSS VDD VDD o1_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xthird1 o1_2 VSS VSS VDD VDD o1_3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
 xnor1 o1_1 o1_3 VSS VSS VDD VDD O1B sky130_fd_sc_hd__nor2_1 $ drives B, one dummy gate and 10 fF
 xinv1 O1B VSS VSS VDD VDD O1 sky130_fd_sc_hd__inv_2 $ _2 keeps the true drive close to B
 
-xfirst2 EN2 VSS VSS VDD VDD p1_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsecond2 p1_1 VSS VSS VDD VDD p1_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xthird2 p1_2 VSS VSS VDD VDD p1_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xnor2 p1_1 p1_3 VSS VSS VDD VDD P1B sky130_fd_sc_hd__nor2_1
-xinv2 P1B VSS VSS VDD VDD P1 sky130_fd_sc_hd__inv_2
+xfirst2 EN2 VSS VSS VDD VDD p1_1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xsecond2 p1_1 VSS VSS VDD VDD p1_2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xthird2 p1_2 VSS VSS VDD VDD p1_3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xnor2 p1_1 p1_3 VSS VSS VDD VDD P1B sky130_fd_sc_hd__nor2_1 $ as in the first channel
+xinv2 P1B VSS VSS VDD VDD P1 sky130_fd_sc_hd__inv_2 $ as in the first channel
 
-xfirst4 EN4 VSS VSS VDD VDD o2_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsecond4 o2_1 VSS VSS VDD VDD o2_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xthird4 o2_2 VSS VSS VDD VDD o2_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xnor4 o2_1 o2_3 VSS VSS VDD VDD O2B sky130_fd_sc_hd__nor2_1
-xinv4 O2B VSS VSS VDD VDD O2 sky130_fd_sc_hd__inv_2
+xfirst4 EN4 VSS VSS VDD VDD o2_1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xsecond4 o2_1 VSS VSS VDD VDD o2_2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xthird4 o2_2 VSS VSS VDD VDD o2_3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xnor4 o2_1 o2_3 VSS VSS VDD VDD O2B sky130_fd_sc_hd__nor2_1 $ as in the first channel
+xinv4 O2B VSS VSS VDD VDD O2 sky130_fd_sc_hd__inv_2 $ as in the first channel
 
-xfirst5 EN5 VSS VSS VDD VDD p2_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsecond5 p2_1 VSS VSS VDD VDD p2_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xthird5 p2_2 VSS VSS VDD VDD p2_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xnor5 p2_1 p2_3 VSS VSS VDD VDD P2B sky130_fd_sc_hd__nor2_1
-xinv5 P2B VSS VSS VDD VDD P2 sky130_fd_sc_hd__inv_2
+xfirst5 EN5 VSS VSS VDD VDD p2_1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xsecond5 p2_1 VSS VSS VDD VDD p2_2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xthird5 p2_2 VSS VSS VDD VDD p2_3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xnor5 p2_1 p2_3 VSS VSS VDD VDD P2B sky130_fd_sc_hd__nor2_1 $ as in the first channel
+xinv5 P2B VSS VSS VDD VDD P2 sky130_fd_sc_hd__inv_2 $ as in the first channel
 
-xfirst7 EN7 VSS VSS VDD VDD ox_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsecond7 ox_1 VSS VSS VDD VDD ox_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xthird7 ox_2 VSS VSS VDD VDD ox_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xnor7 ox_1 ox_3 VSS VSS VDD VDD OXB sky130_fd_sc_hd__nor2_1
-xinv7 OXB VSS VSS VDD VDD OX sky130_fd_sc_hd__inv_2
+xfirst7 EN7 VSS VSS VDD VDD ox_1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xsecond7 ox_1 VSS VSS VDD VDD ox_2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xthird7 ox_2 VSS VSS VDD VDD ox_3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xnor7 ox_1 ox_3 VSS VSS VDD VDD OXB sky130_fd_sc_hd__nor2_1 $ as in the first channel
+xinv7 OXB VSS VSS VDD VDD OX sky130_fd_sc_hd__inv_2 $ as in the first channel
 
-xfirst8 EN8 VSS VSS VDD VDD oc_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsecond8 oc_1 VSS VSS VDD VDD oc_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xthird8 oc_2 VSS VSS VDD VDD oc_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xnor8 oc_1 oc_3 VSS VSS VDD VDD OCB sky130_fd_sc_hd__nor2_1
-xinv8 OCB VSS VSS VDD VDD OC sky130_fd_sc_hd__inv_2
+xfirst8 EN8 VSS VSS VDD VDD oc_1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xsecond8 oc_1 VSS VSS VDD VDD oc_2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xthird8 oc_2 VSS VSS VDD VDD oc_3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xnor8 oc_1 oc_3 VSS VSS VDD VDD OCB sky130_fd_sc_hd__nor2_1 $ as in the first channel
+xinv8 OCB VSS VSS VDD VDD OC sky130_fd_sc_hd__inv_2 $ as in the first channel
 
-xfirst9 EN9 VSS VSS VDD VDD p3_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsecond9 p3_1 VSS VSS VDD VDD p3_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xthird9 p3_2 VSS VSS VDD VDD p3_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xnor9 p3_1 p3_3 VSS VSS VDD VDD P3B sky130_fd_sc_hd__nor2_1
-xinv9 P3B VSS VSS VDD VDD P3 sky130_fd_sc_hd__inv_2
+xfirst9 EN9 VSS VSS VDD VDD p3_1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xsecond9 p3_1 VSS VSS VDD VDD p3_2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xthird9 p3_2 VSS VSS VDD VDD p3_3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xnor9 p3_1 p3_3 VSS VSS VDD VDD P3B sky130_fd_sc_hd__nor2_1 $ as in the first channel
+xinv9 P3B VSS VSS VDD VDD P3 sky130_fd_sc_hd__inv_2 $ as in the first channel
 
-xfirst10 EN10 VSS VSS VDD VDD rx_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsecond10 rx_1 VSS VSS VDD VDD rx_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xthird10 rx_2 VSS VSS VDD VDD rx_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xnor10 rx_1 rx_3 VSS VSS VDD VDD RXB sky130_fd_sc_hd__nor2_1
-xinv10 RXB VSS VSS VDD VDD RX sky130_fd_sc_hd__inv_2
+xfirst10 EN10 VSS VSS VDD VDD rx_1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xsecond10 rx_1 VSS VSS VDD VDD rx_2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xthird10 rx_2 VSS VSS VDD VDD rx_3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xnor10 rx_1 rx_3 VSS VSS VDD VDD RXB sky130_fd_sc_hd__nor2_1 $ as in the first channel
+xinv10 RXB VSS VSS VDD VDD RX sky130_fd_sc_hd__inv_2 $ as in the first channel
 
-xfirst11 EN11 VSS VSS VDD VDD rc_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsecond11 rc_1 VSS VSS VDD VDD rc_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xthird11 rc_2 VSS VSS VDD VDD rc_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xnor11 rc_1 rc_3 VSS VSS VDD VDD RCB sky130_fd_sc_hd__nor2_1
-xinv11 RCB VSS VSS VDD VDD RC sky130_fd_sc_hd__inv_2
+xfirst11 EN11 VSS VSS VDD VDD rc_1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xsecond11 rc_1 VSS VSS VDD VDD rc_2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xthird11 rc_2 VSS VSS VDD VDD rc_3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xnor11 rc_1 rc_3 VSS VSS VDD VDD RCB sky130_fd_sc_hd__nor2_1 $ as in the first channel
+xinv11 RCB VSS VSS VDD VDD RC sky130_fd_sc_hd__inv_2 $ as in the first channel
 
-xfirst12 EN12 VSS VSS VDD VDD rd_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsecond12 rd_1 VSS VSS VDD VDD rd_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xthird12 rd_2 VSS VSS VDD VDD rd_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xnor12 rd_1 rd_3 VSS VSS VDD VDD RDB sky130_fd_sc_hd__nor2_1
-xinv12 RDB VSS VSS VDD VDD RD sky130_fd_sc_hd__inv_2
+xfirst12 EN12 VSS VSS VDD VDD rd_1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xsecond12 rd_1 VSS VSS VDD VDD rd_2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xthird12 rd_2 VSS VSS VDD VDD rd_3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xnor12 rd_1 rd_3 VSS VSS VDD VDD RDB sky130_fd_sc_hd__nor2_1 $ as in the first channel
+xinv12 RDB VSS VSS VDD VDD RD sky130_fd_sc_hd__inv_2 $ as in the first channel
 
-xfirst13 EN13 VSS VSS VDD VDD in_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsecond13 in_1 VSS VSS VDD VDD in_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xthird13 in_2 VSS VSS VDD VDD in_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xnor13 in_1 in_3 VSS VSS VDD VDD INB sky130_fd_sc_hd__nor2_1
-xinv13 INB VSS VSS VDD VDD IN sky130_fd_sc_hd__inv_2
+xfirst13 EN13 VSS VSS VDD VDD in_1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xsecond13 in_1 VSS VSS VDD VDD in_2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xthird13 in_2 VSS VSS VDD VDD in_3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xnor13 in_1 in_3 VSS VSS VDD VDD INB sky130_fd_sc_hd__nor2_1 $ as in the first channel
+xinv13 INB VSS VSS VDD VDD IN sky130_fd_sc_hd__inv_2 $ as in the first channel
 
-xfirst14 EN14 VSS VSS VDD VDD pk_1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsecond14 pk_1 VSS VSS VDD VDD pk_2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xthird14 pk_2 VSS VSS VDD VDD pk_3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xnor14 pk_1 pk_3 VSS VSS VDD VDD PKB sky130_fd_sc_hd__nor2_1
-xinv14 PKB VSS VSS VDD VDD PK sky130_fd_sc_hd__inv_2
+xfirst14 EN14 VSS VSS VDD VDD pk_1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xsecond14 pk_1 VSS VSS VDD VDD pk_2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xthird14 pk_2 VSS VSS VDD VDD pk_3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the first channel
+xnor14 pk_1 pk_3 VSS VSS VDD VDD PKB sky130_fd_sc_hd__nor2_1 $ as in the first channel
+xinv14 PKB VSS VSS VDD VDD PK sky130_fd_sc_hd__inv_2 $ as in the first channel
 
 * strobe
 xbuf15 EN15 VSS VSS VDD VDD STROBE sky130_fd_sc_hd__buf_2 $ buffered only, the latch times itself from this edge

@@ -100,7 +100,8 @@ Findings of the first review
        edge alone has no mid-phase strobe.
      - low
      - en[15:0], with the strobe from a falling-edge flop.
-     - adc bench, co-simulation smoke deck, flow slack (pending)
+     - adc bench, switch_order bench and tests/cosim.test, flow slack
+       (pending)
 
 While the fixes were applied it was found that BUS could float for a few
 nanoseconds between a held memory leaving it and the next one joining. Gate

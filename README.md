@@ -6,7 +6,7 @@ The conversion is the cyclic algorithm
 
     I1 = Iin,   bj = 1 when 2 Ij >= Iref,   Ij+1 = 2 Ij - bj Iref
 
-so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). The gain of two needs no matched ratio. S/H1 and S/H2, two nMOS regulated-cascode current memories, store the same current one after the other, and the pMOS memory S/H3 takes their sum. Each memory holds its gate on a MIM capacitor through a transmission-gate switch with a half-size dummy that cancels its charge injection.
+so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). The gain of two needs no matched ratio. S/H1 and S/H2, two nMOS regulated-cascode current memories, store the same current one after the other, and the pMOS memory S/H3 takes their sum. Each memory holds its gate on a MIM capacitor through a transmission-gate switch with a dummy of about half its size that cancels its charge injection (0.55 of the switch in S/H1 and S/H2, where the hold node takes more than half of the channel charge).
 
 ## Block diagram
 
