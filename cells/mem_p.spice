@@ -20,7 +20,7 @@ xjac out VBNC source VSS sky130_fd_pr__nfet_01v8 W=12 L=3 ad=3.48 as=3.48 pd=24.
 xjb drain VBN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three units, 6 uA from the regulated drain
 
 * gate switch and half-size dummy
-* the nmos pair is twice as wide as in mem_n and the pmos pair narrower, because this hold node sits 0.5 to 0.8 V below vdd, where the pmos channel charge would otherwise dominate
+* the nmos pair is twice as wide as in mem_n, because this hold node sits 0.5 to 0.8 V below vdd, where the pmos channel charge would otherwise dominate
 xsn out S hold VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets the charge balance with xsp
 xsp out SB hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.96 L=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ narrow so the hold step stays small at ff_hot, where the hold node is nearest vdd
 xdn hold SB hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of xsn

@@ -46,6 +46,8 @@ Findings of the first review
      - Switches and dummies are nfet_01v8_lvt (at least 0.42 um wide) and
        pfet_01v8_lvt, with Ron times C_H at most 1 ns at ss_cold.
      - doubling at ss_cold, which prints each gate switch's on-resistance
+       (open: up to 19.4 kOhm at ss_cold, about 6 ns, listed in
+       signoff/pending)
    * - DR4
      - With M1's drain at 0.45 to 0.55 V the cascode has too little headroom
        at a 0.6 V output, so output resistance collapses at the window's
