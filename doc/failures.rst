@@ -51,6 +51,15 @@ Hold output resistance of S/H1 and S/H2
    length) and its cascode to twice the unit ratio, and the rout rows read
    139, 111 and 128 MOhm at tt, ss_cold and ff_hot.
 
+Gate switch on-resistance at ss_cold
+   The plan wants Ron x C_hold of at most 1 ns at ss_cold. The doubling
+   bench reads up to 19.4 kOhm for S/H1 and S/H2 and 18.4 kOhm for S/H3
+   there, about 6 and 8 ns. Widening the switches was not done, because
+   the injected charge grows with the width and the dummies cancel it only
+   to about 40 uV on the hold node. The doubling row still settles within
+   its limit at ss_cold (14.7 nA), so the slow switch costs settling margin,
+   not a row. It stays open in signoff/pending.
+
 Longer cascode and amplifier in the nMOS memory
    Lengthening M2 and M3 to 1 um raised the intrinsic output resistance to
    401 MOhm but took the sampling phase margin to -17 degrees and the cascode
