@@ -20,7 +20,7 @@ cload fb 0 30f
 rsource fb 0 1g
 
 * latch input device on the stage output
-xlatch 0 out 0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlatch 0 out 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
 alter vinj acmag=1

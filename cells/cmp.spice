@@ -7,28 +7,36 @@ xreplica rin rin ref pbias VDD VSS cmp_tia
 * the replica input carries the expected CMP load so that latch kickback recovers alike on both sides
 xcr rin VSS sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ about 45 fF, the expected load on CMP
 
-* strobe inverter
-xmsn strobeb STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives only the latch tail and reset devices
+* strobe buffer
+xmsn strobeb STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the load on STROBE low
 xmsp strobeb STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice xmsn for equal edges
+xmkn clk strobeb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives the latch tail and its reset devices
+xmkp clk strobeb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ twice xmkn
 
 * strongarm latch, evaluates while STROBE is high
-xmt tail strobeb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, sized for a decision within a few ns at ss_cold
-xm1 da out tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ lvt to conduct at 0.7 V input and ss_cold, area for offset but small enough that its kickback recovers before the next strobe
-xm2 db ref tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ matched to xm1
-xm3 la lb da VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ l above minimum for matching
-xm4 lb la db VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm3
-xm5 la lb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ strong enough to resolve against the lvt pair
-xm6 lb la VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm5
-xmra la strobeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least size, resets the latch nodes between strobes
-xmrb lb strobeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xmra
-xmrc da strobeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xmra
-xmrd db strobeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xmra
+* the input pair is nfet_01v8_lvt, whose threshold mismatch is half that of pfet_01v8_lvt, so the latch adds less offset at the same kickback
+xmt tail clk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ tail, a decision within a few ns at ss_cold
+xm1 da ref tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ lvt for overdrive at a 0.7 V input, area for offset, W16 kicked the stage too hard at ss_cold
+xm2 db out tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ matched to xm1
+xm3 la lb da VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ l above minimum for matching, l 0.7 moved the mean offset by -6 nA
+xm4 lb la db VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ matched to xm3
+xm5 la lb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ as xm3
+xm6 lb la VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ matched to xm5
+xmra la clk VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26          $ small, precharges the latch nodes between strobes
+xmrb lb clk VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26          $ as xmra
+xmrc da clk VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26          $ as xmra
+xmrd db clk VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26          $ as xmra
 
-* latch output inverters
-xmian sa la VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least size, isolates the latch nodes from the sr latch
-xmiap sa la VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos width for equal edges
-xmibn sb lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xmian
-xmibp sb lb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xmiap
+* latch output buffers
+* two inverters a side keep sa and sb high while the latch is precharged, which holds the nand latch
+xmian lai la VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least size, isolates the latch nodes from the sr latch
+xmiap lai la VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos width for equal edges
+xmibn lbi lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xmian
+xmibp lbi lb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xmiap
+xmjan sa lai VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xmian
+xmjap sa lai VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xmiap
+xmjbn sb lbi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xmian
+xmjbp sb lbi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xmiap
 
 * nand sr latch
 xmq1 qi sa VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sr latch devices, small, driven only by the buffer inverters
@@ -57,9 +65,9 @@ xmpb PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=
 .ends
 
 .subckt cmp_tia GATE FB OUT PBIAS VDD VSS
-xmpl OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 8 uA load, twice the bias
-xmin OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ vgs near 0.7 V sets the trip point, short to keep the gate load on CMP small
+xmpl OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ 16 uA load, four times the bias, fast enough to recover from the steering kick within the phase
+xmin OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ vgs near 0.7 V at 16 uA sets the trip point, short because a longer gate on CMP slows recovery
 xrf OUT FB VSS sky130_fd_pr__res_high_po w=0.35 l=1077                                       $ 1 MOhm sets the transimpedance near zero, short because its own capacitance slows recovery
-xmcn VDD OUT FB VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ sources current into CMP when OUT rises
-xmcp FB FB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ sinks from CMP when OUT falls, holds CMP within 0.1 V at 10 uA with little load on CMP
+xmcn VDD OUT FB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ sources current into CMP when OUT rises, narrow for little OUT to CMP capacitance
+xmcp FB FB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ sinks from CMP when OUT falls, holds CMP within 0.1 V at 12 uA, W5 let the stage overshoot after the steering kick
 .ends
