@@ -44,9 +44,27 @@ asequencer [clock_d reset_d run_d fast_d cmp_d]
 
 abridge_out [en0_d en1_d en2_d en3_d en4_d en5_d en6_d en7_d en8_d en9_d en10_d en11_d en12_d en13_d en14_d en15_d
 + code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d eoc_d]
-+ [en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
++ [en0_r en1_r en2_r en3_r en4_r en5_r en6_r en7_r en8_r en9_r en10_r en11_r en12_r en13_r en14_r en15_r
 + code7 code6 code5 code4 code3 code2 code1 code0 eoc] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.1n t_fall=0.1n
+
+* enables through kit cells as from the sequencer's flops; those high in reset arrive inverted
+xen0 en0_r 0 0 vdd vdd en0 sky130_fd_sc_hd__inv_1
+xen1 en1_r 0 0 vdd vdd en1 sky130_fd_sc_hd__inv_1
+xen2 en2_r 0 0 vdd vdd en2 sky130_fd_sc_hd__buf_1
+xen3 en3_r 0 0 vdd vdd en3 sky130_fd_sc_hd__buf_1
+xen4 en4_r 0 0 vdd vdd en4 sky130_fd_sc_hd__buf_1
+xen5 en5_r 0 0 vdd vdd en5 sky130_fd_sc_hd__inv_1
+xen6 en6_r 0 0 vdd vdd en6 sky130_fd_sc_hd__buf_1
+xen7 en7_r 0 0 vdd vdd en7 sky130_fd_sc_hd__buf_1
+xen8 en8_r 0 0 vdd vdd en8 sky130_fd_sc_hd__buf_1
+xen9 en9_r 0 0 vdd vdd en9 sky130_fd_sc_hd__inv_1
+xen10 en10_r 0 0 vdd vdd en10 sky130_fd_sc_hd__buf_1
+xen11 en11_r 0 0 vdd vdd en11 sky130_fd_sc_hd__buf_1
+xen12 en12_r 0 0 vdd vdd en12 sky130_fd_sc_hd__inv_1
+xen13 en13_r 0 0 vdd vdd en13 sky130_fd_sc_hd__buf_1
+xen14 en14_r 0 0 vdd vdd en14 sky130_fd_sc_hd__inv_1
+xen15 en15_r 0 0 vdd vdd en15 sky130_fd_sc_hd__buf_1
 
 * drivers
 xdrivers en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 vdd 0

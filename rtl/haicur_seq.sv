@@ -41,7 +41,9 @@ module haicur_seq (
 
     localparam logic [2:0] INPUT_PERIODS = 3'd5;
 
-    localparam logic [14:0] PARKED = 15'((1 << P1) | (1 << P2) | (1 << P3) | (1 << RD) | (1 << PK));
+    // S/H1 stays diode-connected on BUS while idle, so BUS never floats and the first I1 starts
+    // from the sampling level
+    localparam logic [14:0] PARKED = 15'((1 << S1) | (1 << O1) | (1 << P2) | (1 << P3) | (1 << RD) | (1 << PK));
 
     logic [2:0]  phase, phase_next;
     logic [2:0]  dwell, dwell_next;

@@ -12,8 +12,13 @@ proc adc_post {log iin_text} {
     if {[measure::figure $figures eoc_v] < 0.9 * $vdd} { error "no end of conversion seen" }
 
     set code [measure::decode $bits $vdd]
-    lassign [measure::ideal_code [measure::value $iin_text] $iref] ideal clamped
-    return [list iin_a [measure::value $iin_text] code $code ideal $ideal error_lsb [expr {abs($code - $ideal)}] out_of_range $clamped]
+    set iin [measure::value $iin_text]
+    lassign [measure::ideal_code $iin $iref] ideal clamped
+    set net [expr {[measure::figure $figures net_na] * 1e-9}]
+    set mirror [expr {[measure::figure $figures mirror_na] * 1e-9}]
+    set transfer [measure::transfer $code $net $mirror $iin $iref]
+    return [list iin_a $iin code $code ideal $ideal error_lsb [expr {abs($code - $ideal)}] \
+        transfer_lsb [format %.3f $transfer] out_of_range $clamped]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "adc_post.tcl"} {
@@ -23,5 +28,5 @@ if {[info exists argv0] && [file tail $argv0] eq "adc_post.tcl"} {
         puts stderr "adc_post: $message"
         exit 1
     }
-    foreach name {iin_a code ideal error_lsb} { puts "$name = [dict get $result $name]" }
+    foreach name {iin_a code ideal error_lsb transfer_lsb} { puts "$name = [dict get $result $name]" }
 }

@@ -83,3 +83,20 @@ proc measure::worst {values} {
     }
     return $worst
 }
+
+# signed input-referred error in LSB from the residue after the last bit: with I9 = 2 I8 - b8 Iref,
+# 256 Iin / Iref = code + I9 / Iref. In C8 the comparator takes 2 I8 less the mirror's current from
+# CMP, so I9 is that net current, plus the mirror's current where the last bit is 0
+proc measure::transfer {code net mirror iin iref} {
+    if {$iref <= 0} { error "reference current must be positive, got $iref" }
+    if {$code != int($code) || $code < 0 || $code > 255} { error "code $code is not an 8-bit code" }
+    if {$mirror < 0.5 * $iref || $mirror > 1.5 * $iref} {
+        error "mirror current [format %.4g $mirror] A in the last compare phase is not near the reference [format %.4g $iref] A"
+    }
+    set last [expr {int($code) % 2}]
+    set residue [expr {$net + (1 - $last) * $mirror}]
+    if {$residue < -$iref || $residue > 2 * $iref} {
+        error "residue [format %.4g $residue] A lies outside -Iref to 2 Iref"
+    }
+    return [expr {$code + $residue / $iref - 256.0 * $iin / $iref}]
+}

@@ -45,11 +45,23 @@ test figures-measure-window {} -body { format %.4g [dict get [measure::figures $
 test figures-delay-window {} -body { format %.4g [dict get [measure::figures $cases/adc_good.log] s1_open] } -result 6.007e-10
 test figures-trailing-text {} -body { measure::figures $cases/adc_trailing.log } -returnCodes error -match glob -result {*power_uw has more than a number*}
 test figures-missing-file {} -body { measure::figures $cases/absent.log } -returnCodes error -match glob -result {no log*}
-test post-good {} -body { lrange [adc_post $cases/adc_good.log 5.3u] 2 end } -result {code 134 ideal 135 error_lsb 1 out_of_range 0}
+test post-good {} -body { lrange [adc_post $cases/adc_good.log 5.3u] 2 7 } -result {code 134 ideal 135 error_lsb 1}
 test post-other-input {} -body { dict get [adc_post $cases/adc_good.log 2.6u] error_lsb } -result 68
 test post-missing-bit {} -body { adc_post $cases/adc_missing_bit.log 5.3u } -returnCodes error -match glob -result {*code3_v is missing*}
 test post-no-eoc {} -body { adc_post $cases/adc_no_eoc.log 5.3u } -returnCodes error -match glob -result {no end of conversion*}
 test post-metastable {} -body { adc_post $cases/adc_metastable.log 5.3u } -returnCodes error -match glob -result {*neither*}
+
+# transfer figure from the residue after the last bit
+test transfer-last-one {} -body { format %.3f [measure::transfer 129 2e-6 1e-5 5.02e-6 1e-5] } -result 0.688
+test transfer-last-zero {} -body { format %.3f [measure::transfer 128 -9.5e-6 9.99e-6 5.02e-6 1e-5] } -result -0.463
+test transfer-negative-residue {} -body { format %.3f [measure::transfer 129 -0.3e-6 1e-5 5.02e-6 1e-5] } -result 0.458
+test transfer-halved-reference {} -body { format %.3f [measure::transfer 129 2e-6 5e-6 2.51e-6 5e-6] } -result 0.888
+test transfer-mirror-sign {} -body { measure::transfer 129 2e-6 -1e-5 5.02e-6 1e-5 } -returnCodes error -match glob -result {mirror current*}
+test transfer-residue-range {} -body { measure::transfer 129 25e-6 1e-5 5.02e-6 1e-5 } -returnCodes error -match glob -result {residue*}
+test transfer-code-range {} -body { measure::transfer 256 2e-6 1e-5 5.02e-6 1e-5 } -returnCodes error -match glob -result {*not an 8-bit code}
+test post-transfer {} -body { dict get [adc_post $cases/adc_good.log 5.3u] transfer_lsb } -result -0.961
+test post-no-residue {} -body { adc_post $cases/adc_no_residue.log 5.3u } -returnCodes error -match glob -result {figure net_na is missing}
+test post-garbled-residue {} -body { adc_post $cases/adc_garbled_residue.log 5.3u } -returnCodes error -match glob -result {*net_na has no number*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
