@@ -1,6 +1,8 @@
 haicur hold-mode output resistance of each memory
 .option num_threads=1
 .include "cells/core.spice"
+.include "cells/bias.spice"
+.include "cells/park.spice"
 
 * memory under test and its write, set by the control block
 .param sel1=1 sel2=0 sel3=0 iw=0 vw=0.72
@@ -47,83 +49,46 @@ vstair stair VSS pwl(0 {vw} {t0} {vw}
 rsource stair sense 10k
 vsense sense BUS 0
 
-* switch drives
+* switch drivers, as in the converter
+.include "cells/drivers.spice"
+xdrivers en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 VDD VSS
++ S1 S1B O1 O1B P1 P1B S2 S2B O2 O2B P2 P2B S3 S3B OX OXB OC OCB P3 P3B
++ RX RXB RC RCB RD RDB IN INB PK PKB STROBE drivers
+
+* enables through kit buffers, as from the sequencer's flops
 * the memory under test stops sampling at ts and stays on the bus, the others sample from their park loads
-vdrv_s1 drv_s1 VSS pwl(0 {vdd} {ts} {vdd} {ts+0.5n} {vdd*(1-sel1)})
-rdrv_s1 drv_s1 S1 500
-cwire_s1 S1 VSS 10f
-vdrv_s1b drv_s1b VSS pwl(0 0 {ts} 0 {ts+0.5n} {vdd*sel1})
-rdrv_s1b drv_s1b S1B 500
-cwire_s1b S1B VSS 10f
-vdrv_o1 drv_o1 VSS {vdd*sel1}
-rdrv_o1 drv_o1 O1 500
-cwire_o1 O1 VSS 10f
-vdrv_o1b drv_o1b VSS {vdd*(1-sel1)}
-rdrv_o1b drv_o1b O1B 500
-cwire_o1b O1B VSS 10f
-vdrv_p1 drv_p1 VSS {vdd*(1-sel1)}
-rdrv_p1 drv_p1 P1 500
-cwire_p1 P1 VSS 10f
-vdrv_p1b drv_p1b VSS {vdd*sel1}
-rdrv_p1b drv_p1b P1B 500
-cwire_p1b P1B VSS 10f
-
-vdrv_s2 drv_s2 VSS pwl(0 {vdd} {ts} {vdd} {ts+0.5n} {vdd*(1-sel2)})
-rdrv_s2 drv_s2 S2 500
-cwire_s2 S2 VSS 10f
-vdrv_s2b drv_s2b VSS pwl(0 0 {ts} 0 {ts+0.5n} {vdd*sel2})
-rdrv_s2b drv_s2b S2B 500
-cwire_s2b S2B VSS 10f
-vdrv_o2 drv_o2 VSS {vdd*sel2}
-rdrv_o2 drv_o2 O2 500
-cwire_o2 O2 VSS 10f
-vdrv_o2b drv_o2b VSS {vdd*(1-sel2)}
-rdrv_o2b drv_o2b O2B 500
-cwire_o2b O2B VSS 10f
-vdrv_p2 drv_p2 VSS {vdd*(1-sel2)}
-rdrv_p2 drv_p2 P2 500
-cwire_p2 P2 VSS 10f
-vdrv_p2b drv_p2b VSS {vdd*sel2}
-rdrv_p2b drv_p2b P2B 500
-cwire_p2b P2B VSS 10f
-
-vdrv_s3 drv_s3 VSS pwl(0 {vdd} {ts} {vdd} {ts+0.5n} {vdd*(1-sel3)})
-rdrv_s3 drv_s3 S3 500
-cwire_s3 S3 VSS 10f
-vdrv_s3b drv_s3b VSS pwl(0 0 {ts} 0 {ts+0.5n} {vdd*sel3})
-rdrv_s3b drv_s3b S3B 500
-cwire_s3b S3B VSS 10f
-vdrv_ox drv_ox VSS {vdd*sel3}
-rdrv_ox drv_ox OX 500
-cwire_ox OX VSS 10f
-vdrv_oxb drv_oxb VSS {vdd*(1-sel3)}
-rdrv_oxb drv_oxb OXB 500
-cwire_oxb OXB VSS 10f
-vdrv_oc drv_oc VSS 0
-rdrv_oc drv_oc OC 500
-cwire_oc OC VSS 10f
-vdrv_ocb drv_ocb VSS {vdd}
-rdrv_ocb drv_ocb OCB 500
-cwire_ocb OCB VSS 10f
-vdrv_p3 drv_p3 VSS {vdd*(1-sel3)}
-rdrv_p3 drv_p3 P3 500
-cwire_p3 P3 VSS 10f
-vdrv_p3b drv_p3b VSS {vdd*sel3}
-rdrv_p3b drv_p3b P3B 500
-cwire_p3b P3B VSS 10f
-
-vdrv_in drv_in VSS 0
-rdrv_in drv_in IN 500
-cwire_in IN VSS 10f
-vdrv_inb drv_inb VSS {vdd}
-rdrv_inb drv_inb INB 500
-cwire_inb INB VSS 10f
-vdrv_pk drv_pk VSS {vdd}
-rdrv_pk drv_pk PK 500
-cwire_pk PK VSS 10f
-vdrv_pkb drv_pkb VSS 0
-rdrv_pkb drv_pkb PKB 500
-cwire_pkb PKB VSS 10f
+ven0 en0_source VSS pwl(0 {vdd} {ts} {vdd} {ts+0.2n} {vdd*(1-sel1)})
+ven1 en1_source VSS {vdd*sel1}
+ven2 en2_source VSS {vdd*(1-sel1)}
+ven3 en3_source VSS pwl(0 {vdd} {ts} {vdd} {ts+0.2n} {vdd*(1-sel2)})
+ven4 en4_source VSS {vdd*sel2}
+ven5 en5_source VSS {vdd*(1-sel2)}
+ven6 en6_source VSS pwl(0 {vdd} {ts} {vdd} {ts+0.2n} {vdd*(1-sel3)})
+ven7 en7_source VSS {vdd*sel3}
+ven8 en8_source VSS 0
+ven9 en9_source VSS {vdd*(1-sel3)}
+ven10 en10_source VSS 0
+ven11 en11_source VSS 0
+ven12 en12_source VSS {vdd}
+ven13 en13_source VSS 0
+ven14 en14_source VSS {vdd}
+ven15 en15_source VSS 0
+xen0 en0_source VSS VSS VDD VDD en0 sky130_fd_sc_hd__buf_1
+xen1 en1_source VSS VSS VDD VDD en1 sky130_fd_sc_hd__buf_1
+xen2 en2_source VSS VSS VDD VDD en2 sky130_fd_sc_hd__buf_1
+xen3 en3_source VSS VSS VDD VDD en3 sky130_fd_sc_hd__buf_1
+xen4 en4_source VSS VSS VDD VDD en4 sky130_fd_sc_hd__buf_1
+xen5 en5_source VSS VSS VDD VDD en5 sky130_fd_sc_hd__buf_1
+xen6 en6_source VSS VSS VDD VDD en6 sky130_fd_sc_hd__buf_1
+xen7 en7_source VSS VSS VDD VDD en7 sky130_fd_sc_hd__buf_1
+xen8 en8_source VSS VSS VDD VDD en8 sky130_fd_sc_hd__buf_1
+xen9 en9_source VSS VSS VDD VDD en9 sky130_fd_sc_hd__buf_1
+xen10 en10_source VSS VSS VDD VDD en10 sky130_fd_sc_hd__buf_1
+xen11 en11_source VSS VSS VDD VDD en11 sky130_fd_sc_hd__buf_1
+xen12 en12_source VSS VSS VDD VDD en12 sky130_fd_sc_hd__buf_1
+xen13 en13_source VSS VSS VDD VDD en13 sky130_fd_sc_hd__buf_1
+xen14 en14_source VSS VSS VDD VDD en14 sky130_fd_sc_hd__buf_1
+xen15 en15_source VSS VSS VDD VDD en15 sky130_fd_sc_hd__buf_1
 
 .save v(bus) i(vsense)
 

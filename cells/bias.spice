@@ -21,4 +21,10 @@ xnnc VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd
 xppc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts the unit pmos near 0.25 V source-drain at every corner
 xnpcc npc VBNC VBPC VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit cascode
 xnpc npc VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+
+* decoupling
+* every output swing of s/h3 kicks vbn and vbnc through its sinks, and the kick recovered over 20 to 40 ns
+* through the unit diodes, so the sample and the read saw different sink currents
+xdecap_vbn VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ about 2 pF, holds the kick to a few uV
+xdecap_vbnc VBNC VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ about 0.9 pF
 .ends

@@ -2,8 +2,8 @@
 
 * memory transistor and hold capacitor
 xm1 drain hold VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, so its gate adds to the hold capacitance and its drain resistance is high
-xch hold VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ hold capacitor, with the gate of xm1 about 0.3 pF
-cwire hold out 10a $ wire-load estimate, hold node to output
+xch hold VSS sky130_fd_pr__cap_mim_m3_1 W=13 L=13 $ with the gate of xm1 about 0.44 pF, so the drawn switch coupling still leaves 100 MOhm at ss_cold
+cwire hold out 16a $ coupling across the drawn gate switch, 7.8 aF a half, and its straps
 
 * regulated cascode
 xm2 out gate2 drain VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a low saturation voltage above the drain at 0.6 V
@@ -19,8 +19,8 @@ xjb drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48
 * gate switch and dummies
 xsn out S hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the least lvt width, so its dummy can be drawn
 xsp out SB hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ no wider than xsn, because a wider pmos half leaves a residue after its dummy that grows at ff_hot
-xdn hold SB hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.46 L=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 $ 0.55 of xsn, not half, because the hold node is the larger capacitance and takes more than half of the channel charge
-xdp hold S hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.465 L=0.35 ad=0.13485 as=0.13485 pd=1.51 ps=1.51 $ 0.55 of xsp, as xdn
+xdn hold SB hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.45 L=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ tuned with xdp against the kit-cell drive, where SB rises about 0.1 ns before S falls
+xdp hold S hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.545 L=0.35 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ 0.65 of xsp, sets the hold step at tt and ff_hot while xdn sets it at ss_cold
 
 * steering to bus and park
 xon out O BUS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt against the dead zone at ss_cold, 50 mV drop at 10 uA

@@ -2,8 +2,8 @@
 
 * memory transistor and hold capacitor
 xm1 drain hold VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt keeps bus above the nmos floor at ss_cold, wide enough to stay near saturation at 30 uA under the shift at ff_hot
-xch hold VDD sky130_fd_pr__cap_mim_m3_1 W=13 L=13 $ large enough that the 10 aF coupling allows over 100 MOhm at the top current, small enough for tau under 4.5 ns at the lowest
-cwire hold out 10a $ wire-load estimate, hold node to output
+xch hold VDD sky130_fd_pr__cap_mim_m3_1 W=13 L=13 $ small enough for tau under 4.5 ns at the lowest current; with the drawn switch coupling it leaves rout short of 100 MOhm at ss_cold
+cwire hold out 16a $ coupling across the drawn gate switch and its straps
 
 * regulated cascode
 * the amplifier xm4 senses the drain through the follower xm3, because the vsg of a pmos amplifier alone moves too far over the corners and left xm1 in triode at ff_hot
@@ -23,7 +23,7 @@ xjb drain VBN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 
 * the nmos pair is twice as wide as in mem_n, because this hold node sits 0.5 to 0.8 V below vdd, where the pmos channel charge would otherwise dominate
 xsn out S hold VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets the charge balance with xsp
 xsp out SB hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.96 L=0.35 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ narrow so the hold step stays small at ff_hot, where the hold node is nearest vdd
-xdn hold SB hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half of xsn
+xdn hold SB hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.865 L=0.15 ad=0.25085 as=0.25085 pd=2.31 ps=2.31 $ just over half of xsn, tuned against the kit-cell drive
 xdp hold S hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.48 L=0.35 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ half of xsp
 
 * steering to bus, comparator and park

@@ -1,47 +1,33 @@
-# types out the switch-drive section of benches/doubling.sp: tclsh scripts/doubling_drives.tcl
-set period 50e-9
+# types out the enable section of benches/doubling.sp: tclsh scripts/doubling_drives.tcl
+# enables change 0.3 ns after each clock edge, the sequencer's clock-to-output time, and reach
+# the drivers cell through a kit buffer as they would from the sequencer's flops
 
-# closed switches in each phase: I1, I2, S1, C1, written twice
+# enables high in each phase: I1, I2, S1, C1, written twice
 set phases {
-    {S1 O1 P2 P3 IN}
-    {P1 S2 O2 P3 IN}
-    {O1 O2 S3 OX PK}
-    {P1 P2 OC PK}
+    {S1 O1 P2 P3 RD IN}
+    {P1 S2 O2 P3 RD IN}
+    {O1 O2 S3 OX RD PK}
+    {P1 P2 OC RC PK STROBE}
 }
 set phases [concat $phases $phases]
-set gates {S1 S2 S3}
-set names {S1 O1 P1 S2 O2 P2 S3 OX OC P3 IN PK}
+set names {S1 O1 P1 S2 O2 P2 S3 OX OC P3 RX RC RD IN PK STROBE}
 
-proc nanoseconds {seconds} {
-    return [format %gn [expr {round($seconds * 1e12) / 1000.0}]]
-}
-
-# gate switches open at the edge and close 0.5 ns later, steering closes at 1 ns and opens at 2 ns
 foreach name $names {
+    set index [lsearch $names $name]
     set state [expr {$name in [lindex $phases 0]}]
-    set points [list [list 0.0 $state]]
-    for {set index 1} {$index < [llength $phases]} {incr index} {
-        set next [expr {$name in [lindex $phases $index]}]
+    set points [list "0 [expr {$state ? "{vdd}" : 0}]"]
+    for {set phase 1} {$phase < [llength $phases]} {incr phase} {
+        set next [expr {$name in [lindex $phases $phase]}]
         if {$next == $state} { continue }
-        set edge [expr {$index * $period}]
-        if {$name in $gates} {
-            set begin [expr {$next ? $edge + 0.5e-9 : $edge}]
-        } else {
-            set begin [expr {$next ? $edge + 1e-9 : $edge + 2e-9}]
-        }
-        lappend points [list $begin $state] [list [expr {$begin + 0.5e-9}] $next]
+        # the strobe rises half a phase late, as the sequencer's falling-edge flop makes it
+        set offset [expr {$name eq "STROBE" && $next ? "$phase.5" : $phase}]
+        lappend points "{$offset*phase+0.3n} [expr {$state ? "{vdd}" : 0}]" "{$offset*phase+0.5n} [expr {$next ? "{vdd}" : 0}]"
         set state $next
     }
-    foreach suffix {"" B} inverted {0 1} {
-        set node $name$suffix
-        set lower [string tolower $node]
-        set pairs {}
-        foreach point $points {
-            lassign $point time level
-            lappend pairs "[nanoseconds $time] [expr {$level != $inverted ? "{vdd}" : 0}]"
-        }
-        puts "vdrv_$lower drv_$lower VSS pwl([join $pairs { }])"
-        puts "rdrv_$lower drv_$lower $node 500"
-        puts "cwire_$lower $node VSS 10f"
+    if {[llength $points] == 1} {
+        puts "ven$index en${index}_source VSS [lindex $points 0 1]"
+    } else {
+        puts "ven$index en${index}_source VSS pwl([join $points { }])"
     }
+    puts "xen$index en${index}_source VSS VSS VDD VDD en$index sky130_fd_sc_hd__buf_1"
 }
