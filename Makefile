@@ -5,7 +5,7 @@ ifeq ($(origin IIN),command line)
 TYP_ARGS = --iin '$(IIN)'
 endif
 
-.PHONY: all rtl typ corners test layout model logic datasheet clean
+.PHONY: all rtl typ corners crossings noise test layout model logic datasheet clean
 
 all: rtl
 
@@ -21,6 +21,14 @@ typ:
 
 corners: rtl
 	$(TCLSH) scripts/corners.tcl
+
+crossings:
+	$(TCLSH) scripts/crossings.tcl --check '$(CORNERS)'
+	$(MAKE) --no-print-directory rtl
+	$(TCLSH) scripts/crossings.tcl '$(CORNERS)'
+
+noise:
+	$(TCLSH) scripts/noise.tcl
 
 test: rtl
 	$(TCLSH) scripts/test.tcl

@@ -20,32 +20,37 @@ require_tools signoff ngspice iverilog vvp
 
 set out build/typ
 set cores [expr {min([llength $inputs], 8)}]
+file mkdir build
+set log build/typ.log
+
+# signoff sim's own row verdicts judge rows at parameters this target does not set, so they stay in the log
+puts "converting [llength $inputs] input(s) at tt on $cores core(s); simulator output in $log"
 catch {
     exec signoff sim signoff/haicur.toml adc --corner tt --at iin=[join $inputs ,] --at fs=500e3 \
-        --samples 0 --out $out -j $cores >@ stdout 2>@ stderr
+        --samples 0 --out $out -j $cores > $log 2>@1
 }
 
 set rows {}
 foreach post [glob -nocomplain [file join $out spec adc * post.log]] {
     if {[catch {measure::figures $post} figures]} { continue }
     if {![dict exists $figures iin_a] || ![dict exists $figures code]} { continue }
-    lappend rows [list [dict get $figures iin_a] [dict get $figures code] [dict get $figures ideal] [dict get $figures error_lsb]]
+    if {![dict exists $figures transfer_lsb]} { continue }
+    lappend rows [list [dict get $figures iin_a] [dict get $figures code] [dict get $figures ideal] \
+        [dict get $figures error_lsb] [dict get $figures transfer_lsb]]
 }
 
 puts ""
-puts [format "%10s %6s %6s %6s" "Iin (uA)" code ideal LSB]
+puts [format "%10s %6s %6s %10s %14s" "Iin (uA)" code ideal "error LSB" "transfer LSB"]
 set errors {}
 foreach row [lsort -real -index 0 $rows] {
-    lassign $row iin code ideal error
+    lassign $row iin code ideal error transfer
     set note [expr {256.0 * $iin / 1e-5 >= 256 ? "  input above full scale, ideal clamped" : ""}]
-    puts [format "%10.3f %6d %6d %6g%s" [expr {$iin * 1e6}] [expr {int($code)}] [expr {int($ideal)}] $error $note]
+    puts [format "%10.3f %6d %6d %10g %+14.2f%s" [expr {$iin * 1e6}] [expr {int($code)}] [expr {int($ideal)}] $error $transfer $note]
     lappend errors $error
 }
 if {[llength $rows] != [llength $inputs]} {
-    puts stderr "make typ: [expr {[llength $inputs] - [llength $rows]}] of [llength $inputs] conversions gave no code; see $out"
+    puts stderr "make typ: [expr {[llength $inputs] - [llength $rows]}] of [llength $inputs] conversions gave no code; see $log and $out"
     exit 1
 }
-puts "worst error: [measure::worst $errors] LSB (schematic, tt, 500 kS/s)"
-
-# signoff sim also judges rows that this target does not run, such as the model's, so its status is not ours
+puts "worst code error: [measure::worst $errors] LSB (tt, 500 kS/s)"
 exit 0
