@@ -5,7 +5,7 @@ ifeq ($(origin IIN),command line)
 TYP_ARGS = --iin '$(IIN)'
 endif
 
-.PHONY: all rtl typ corners crossings noise test layout model logic datasheet clean
+.PHONY: all rtl typ corners crossings noise test layout layout-build model logic datasheet clean
 
 all: rtl
 
@@ -30,10 +30,16 @@ crossings:
 noise:
 	$(TCLSH) scripts/noise.tcl
 
-test: rtl
+test: rtl layout-build
 	$(TCLSH) scripts/test.tcl
 
-layout model logic datasheet:
+layout-build:
+	$(TCLSH) scripts/layout.tcl --build-only
+
+layout:
+	$(TCLSH) scripts/layout.tcl
+
+model logic datasheet:
 	@$(TCLSH) scripts/notyet.tcl $@
 
 clean:

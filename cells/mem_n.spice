@@ -19,7 +19,7 @@ xjb drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48
 * gate switch and dummies
 xsn out S hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the least lvt width, so its dummy can be drawn
 xsp out SB hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ no wider than xsn, because a wider pmos half leaves a residue after its dummy that grows at ff_hot
-xdn hold SB hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.45 L=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ tuned with xdp against the kit-cell drive, where SB rises about 0.1 ns before S falls
+xdn hold SB hold VSS sky130_fd_pr__nfet_01v8_lvt W=0.44 L=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ tuned with xdp against the kit-cell drive, where SB rises about 0.1 ns before S falls
 xdp hold S hold VDD sky130_fd_pr__pfet_01v8_lvt W=0.545 L=0.35 ad=0.158 as=0.158 pd=1.67 ps=1.67 $ 0.65 of xsp, sets the hold step at tt and ff_hot while xdn sets it at ss_cold
 
 * steering to bus and park

@@ -162,3 +162,114 @@ gave four more cases. Each was then run on the shortest bench that shows it.
        and 20 uA, and reports the least resistance over the window and both
        writes.
      - rout_sh1, rout_sh2, rout_sh3
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut's netlists, benches, logs and waveforms were read, and one
+conversion was rerun with the currents of the steering switches saved. The
+cases below were then rerun on the benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - Above mid-scale every corner read one code high, about +20 to
+       +28 nA at the input, while the cell benches summed to about +6 nA.
+     - high
+     - The adc bench reads the residue after the last bit from the
+       comparator's and the mirror's own devices, and the post script turns
+       it into the signed transfer figure. The gap was traced to the
+       memories' hold steps under the kit-cell drive and to bias ripple
+       (Design failures, section Current memories), and both were mended.
+     - transfer row (adc bench, eight inputs, every corner),
+       tests/measure.test
+   * - FC2
+     - The doubling and rout benches drove the switches from ideal PWL
+       sources with S and SB together, so the injection they measured was
+       not the converter's.
+     - high
+     - Both benches drive the core through the drivers cell from enable
+       waveforms that pass through kit buffers. The dummies were retuned
+       against that drive.
+     - doubling, doubling_settling and rout rows
+   * - FC3
+     - Comparator offset reached -24.5 / +27.6 nA at 3 sigma at ff_hot.
+     - high
+     - A 16 uA transimpedance stage and a StrongARM latch with an
+       nfet_01v8_lvt input pair.
+     - offset row (30 samples, every corner), tia_pm, cmp_recovery
+   * - FC4
+     - The Iref mirror's error was 0.6 % at 3 sigma.
+     - high
+     - Each matched device is a tapered series stack of four separate
+       instances, 3,520 um2 in all, with wider cascodes for compliance.
+     - iref_match row (30 samples, every corner, worst over BUS and CMP at
+       0.6 to 0.8 V)
+   * - FC5
+     - The gate switches' on-resistance at ss_cold gave 6 to 8 ns, and part
+       of the doubling error there might be settling.
+     - medium
+     - The doubling bench runs at 50 and 100 ns phases and prints the
+       difference.
+     - doubling_settling row
+   * - FC6
+     - In idle every switch on BUS was open, so BUS floated to 1.94 V.
+     - low
+     - S/H1 stays diode-connected on BUS in idle (the sequencer's reset
+       state), and the adc bench idles two periods before the measured
+       conversion and prints BUS at the end of idle.
+     - codes and transfer rows, bus_idle_v in the adc bench's log,
+       tests/cosim.test
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RP1
+     - The gate switch's own drain-to-source coupling, which no shield
+       reaches, lowers each memory's hold output resistance below 100 MOhm.
+     - high
+     - The schematics carry 16 aF from hold node to output, the figure that
+       Magic extracts for the drawn switch and its straps. S/H1 and S/H2 got
+       a 13 x 13 um MIM. S/H3 is still short (see signoff/pending).
+     - rout_sh1, rout_sh2, rout_sh3 on the schematic with the estimate, and
+       on the extracted core
+   * - RP2
+     - Held-current noise was put too low, and CI never sees it.
+     - high
+     - The noise of each memory is estimated from .noise at the top current
+       and printed with the converter's input-referred estimate.
+     - make noise (outside CI, recorded in the README)
+   * - RP3
+     - The systematic budget left out the bench's reference source.
+     - medium
+     - The transfer figure measures the whole systematic error, reference
+       source included, at every corner.
+     - transfer row
+   * - RP4
+     - A mirror sized by length alone needs L of 61 um, which the models
+       refuse.
+     - medium
+     - Series stacks of separate instances at L 20 um.
+     - iref_match row
+   * - RP5
+     - The CI estimate left out the model fit, the faults and the layout.
+     - medium
+     - Faults aim at the doubling bench. The CI time is measured on each
+       landing.
+     - .ci/run on a clean clone

@@ -60,6 +60,39 @@ Gate switch on-resistance at ss_cold
    its limit at ss_cold (14.7 nA), so the slow switch costs settling margin,
    not a row. It stays open in signoff/pending.
 
+Hold step under the kit-cell drive
+   Once the doubling bench drove the core through the drivers cell, the
+   error at 9.5 uA rose from 5.5 to 16.6 nA at tt, and the same bench with
+   100 ns phases read 29.3 nA. Each nMOS memory delivered about 11 nA more
+   than it had sampled. The dummies had been sized against ideal drives with
+   S and SB together, while the drivers raise SB about 0.1 ns before S
+   falls. The dummies were retuned against the real drive (mem_n xdn 0.45,
+   xdp 0.545 um, mem_p xdn 0.865 um). Each memory's hold step is then within
+   about 5 nA at every corner at 0.5 and 9.5 uA. The sensitivity is about
+   4 nA for 10 nm of dummy width, so the drawn core must be retuned on its
+   extracted netlist.
+
+Bias ripple from S/H3's output swings
+   The difference between 50 and 100 ns phases was 7 to 24 nA at tt and
+   ff_hot but under 1.2 nA at ss_cold, so it was not the memories'
+   settling. With ideal capacitors on the bias nodes it vanished, and with
+   one on VBN alone it fell to 1 nA. Each output swing of S/H3 kicked VBN by
+   about 0.3 mV and VBNC by 7 mV, which recovered over 20 to 40 ns through
+   the unit diodes, so S/H3 sampled and read with different sink currents.
+   Cascoding S/H3's drain sink did not help. MIM decoupling of about 2 pF on
+   VBN and 0.9 pF on VBNC, in the bias cell, which is not part of the drawn
+   core, holds the ripple to a few microvolts.
+
+Hold output resistance with the drawn switch coupling
+   Magic extracts 16.5 aF from hold node to output for the switch as it is
+   drawn (7.8 aF for the nMOS half, 6.8 aF for the pMOS half and about 2 aF
+   of straps), not the 10 aF that the schematic carried. With 16 aF the rout
+   bench read 79 MOhm for S/H1 and S/H2 and 72 MOhm for S/H3 at ss_cold. A
+   13 x 13 um MIM in S/H1 and S/H2 (about 0.44 pF) brings them to 107 MOhm
+   at ss_cold. For S/H3 a 16 x 16 um MIM reached 96 MOhm, and an 18 x 18 um
+   MIM slowed its sampling at the lowest current at ff_hot so far that the
+   doubling figure at 50 ns phases rose by 7 nA. rout_sh3 stays open.
+
 Longer cascode and amplifier in the nMOS memory
    Lengthening M2 and M3 to 1 um raised the intrinsic output resistance to
    401 MOhm but took the sampling phase margin to -17 degrees and the cascode
@@ -128,7 +161,8 @@ Comparator
 Transimpedance
    With a 1 MOhm feedback resistor the offset's sigma was 5.9, 4.3 and
    7.5 nA at tt, ss_cold and ff_hot, and ff_hot missed the 20 nA row at
-   22.5 nA (3 sigma). The feedback resistor is now 2 MOhm.
+   22.5 nA (3 sigma). The feedback resistor was raised to 2 MOhm, and went
+   back to 1 MOhm for recovery (see below).
 
 Input clamp
    A pMOS follower clamp could not both conduct at ss_cold and stay off at
@@ -175,6 +209,20 @@ Slow recovery from a negative input
    idle level defined by a replica. The DR5 window is open for negative
    inputs.
 
+Offset under mismatch at ff_hot
+   A low-threshold pMOS preamplifier (8/2 pair, 150 kOhm loads, gain about
+   4) brought the ff_hot offset to -11.3 / +12.4 nA but lost cmp_recovery at
+   every corner. Its own offset was 4.1 mV, because pfet_01v8_lvt matches
+   about half as well as nfet_01v8_lvt, and its shared tail coupled the
+   stage's swing into the reference side. A standard-threshold pMOS pair had
+   no headroom at ss_cold. The latch now has an nfet_01v8_lvt 8/1 input
+   pair, and the transimpedance stage and its replica run at 16 uA each, so
+   the stage recovers from the steering kick before the strobe. The offset's
+   3-sigma bounds are -11.0 / +9.6, -9.4 / +10.3 and -12.6 / +10.2 nA at tt,
+   ss_cold and ff_hot. A 12 uA stage or a 2 uA bias leg lost cmp_step at
+   ss_cold, so the comparator draws 36.7 uA at tt, not the 20 uA of the
+   first budget.
+
 Iref mirror
 -----------
 
@@ -185,6 +233,27 @@ Mismatch against compliance
    it, but a larger overdrive raises the saturation voltage, and a 6/20
    device already gave -1.2 % at a 0.6 V output at ff_hot. L = 32 um fails in
    ngspice with the kit's models. The iref_match row stays open.
+
+Series stack weighting
+   Four equal instances of W 38, L 15 um (2,280 um2) gave 0.19 % at 3 sigma
+   at tt, because the drain-side instance of a series stack sets most of
+   the current (0.24 of 0.52 % per mV of gate offset). The stack is now
+   tapered (W 66, 44, 33 and 33 um, L 20 um, 3,520 um2), with nfet_01v8_lvt
+   W 32 cascodes, which win back about 70 mV of compliance. iref_match reads
+   -0.139 / +0.093, -0.152 / +0.104 and -0.143 / +0.083 % at tt, ss_cold and
+   ff_hot over BUS and CMP at 0.6 to 0.8 V.
+
+Mirror kicked at the first steering edge
+   With the stack in the converter, 9.8 uA read 238. The operating point was
+   taken before the co-simulated sequencer's first event, with every
+   enable low, so the mirror's output stack collapsed to 5 mV. When it was
+   first steered, its channel charge kicked the gate node by 0.11 V, and the
+   gate loop, slowed by tens of pF, took microseconds to recover. The
+   sequencer's reset state has RD closed, so the bench now sends the
+   enables that are high in reset inverted and turns them back through kit
+   inverters, and the operating point sees the reset state. The mirror
+   then delivers 9,980 nA in C8 at tt. Its start-up from power-up to within
+   0.05 % takes 7.2 to 8.5 us, against 1.2 us for the first cut.
 
 Sequencer, drivers and benches
 ------------------------------

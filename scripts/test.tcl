@@ -21,5 +21,15 @@ set handle [open signoff/pending]
 puts [read $handle]
 close $handle
 
-set verdict [catch {exec signoff run signoff/haicur.toml >@ stdout 2>@ stderr}]
-exit [expr {$failed > 0 || $verdict != 0}]
+# every configuration in signoff/, the drawn core's first because the converter's benches use its layout
+set configurations [lsort [glob signoff/*.toml]]
+set configurations [lsearch -all -inline -not -glob $configurations *.limits.toml]
+set verdicts 0
+foreach configuration $configurations {
+    puts "\nsignoff run $configuration"
+    if {[catch {exec signoff run $configuration >@ stdout 2>@ stderr}]} {
+        incr verdicts
+        puts "signoff run $configuration did not pass or stay open"
+    }
+}
+exit [expr {$failed > 0 || $verdicts > 0}]
