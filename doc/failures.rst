@@ -52,13 +52,15 @@ Hold output resistance of S/H1 and S/H2
    139, 111 and 128 MOhm at tt, ss_cold and ff_hot.
 
 Gate switch on-resistance at ss_cold
-   The plan wants Ron x C_hold of at most 1 ns at ss_cold. The doubling
-   bench reads up to 19.4 kOhm for S/H1 and S/H2 and 18.4 kOhm for S/H3
-   there, about 6 and 8 ns. Widening the switches was not done, because
-   the injected charge grows with the width and the dummies cancel it only
-   to about 40 uV on the hold node. The doubling row still settles within
-   its limit at ss_cold (14.7 nA), so the slow switch costs settling margin,
-   not a row. It stays open in signoff/pending.
+   The plan wants Ron x C_hold of at most 1 ns at ss_cold. The first cut's
+   doubling bench read up to 19.4 kOhm for S/H1 and S/H2 and 18.4 kOhm for
+   S/H3 there, about 6 and 8 ns. Widening the switches was not done, because
+   the injected charge grows with the width. The settling error itself is
+   now measured (the doubling figure at 50 ns phases less the one at
+   100 ns): 0.96 to 1.77 nA at ss_cold on the schematic, worst at 0.5 uA,
+   against 1 nA, so the doubling_settling row stays open. At ff_hot it is
+   13 nA at 0.5 uA, where BUS in Sj sits at 1.55 V, close to the nMOS
+   memories' ceiling, and their output sources recover slowly.
 
 Hold step under the kit-cell drive
    Once the doubling bench drove the core through the drivers cell, the
@@ -92,6 +94,20 @@ Hold output resistance with the drawn switch coupling
    at ss_cold. For S/H3 a 16 x 16 um MIM reached 96 MOhm, and an 18 x 18 um
    MIM slowed its sampling at the lowest current at ff_hot so far that the
    doubling figure at 50 ns phases rose by 7 nA. rout_sh3 stays open.
+
+Extracted core
+   The core drawn by layout/core.tcl is DRC clean and matches its
+   schematic, but on its extracted netlist the core_doubling row reads 9 to
+   50 nA at tt, -23 to -42 nA at ss_cold and 59 to 137 nA at ff_hot
+   (``signoff run signoff/core.toml``). With 100 ns phases the same runs
+   read 0.3 to 17, -17 to -34 and 17 to 56 nA, so much of the loss is
+   settling that the drawn parasitics slow (Magic puts about 18 fF more on
+   each nMOS hold node, mostly met4 over the met3 shield, and couples each
+   hold node about 7 to 12 aF more to S than to SB). The dummies were tuned
+   on the schematic to about 10 nm, so the remaining step follows the
+   extracted hold-to-drive coupling. The converter's benches therefore still
+   simulate the schematic with the coupling estimate, and core_doubling is
+   open.
 
 Longer cascode and amplifier in the nMOS memory
    Lengthening M2 and M3 to 1 um raised the intrinsic output resistance to
@@ -278,6 +294,29 @@ Measure windows in the log
    trig=), which the post script first rejected as a garbled figure. The
    reader now accepts exactly those words after the number and still rejects
    any other trailing text.
+
+Corner crossings
+----------------
+
+``make crossings`` ran each block's shortest bench once at ss with low
+passives (1.62 V, -20 C), ff with high passives (1.62 V, 85 C), and sf and fs
+(1.62 V, 27 C), without mismatch samples, so the offset and iref_match rows,
+which are defined on samples, were not judged there. Phase margins, gate_order
+and steer_order held everywhere (least 47.8 degrees, 0.42 ns and 0.75 ns).
+These missed, and are listed in signoff/pending:
+
+- doubling at fs_low_vdd: 21 to 68 nA, growing with the input.
+- doubling at ff_hot_low_vdd, 0.5 uA: 28.5 nA.
+- rout_sh1 and rout_sh2: 37 MOhm at ff_hot_low_vdd, 56 at fs_low_vdd, 92 at
+  ss_cold_low_rc and 95 at sf_low_vdd.
+- rout_sh3: 61 MOhm at ss_cold_low_rc, 56 at sf_low_vdd, 96 at fs_low_vdd.
+- doubling_settling: 5.5 nA at ss_cold_low_rc and 13.6 nA at ff_hot_low_vdd,
+  both at 0.5 uA.
+- cmp_recovery: one wrong decision at ss_cold_low_rc.
+
+None of these was mended yet. Low supply with fast devices at 85 C leaves
+the nMOS memories' output sources with the least headroom, which is where
+their output resistance collapses.
 
 Converter
 ---------

@@ -6,7 +6,7 @@ The conversion is the cyclic algorithm
 
     I1 = Iin,   bj = 1 when 2 Ij >= Iref,   Ij+1 = 2 Ij - bj Iref
 
-so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). The gain of two needs no matched ratio. S/H1 and S/H2, two nMOS regulated-cascode current memories, store the same current one after the other, and the pMOS memory S/H3 takes their sum. Each memory holds its gate on a MIM capacitor through a transmission-gate switch with a dummy of about half its size that cancels its charge injection (0.55 of the switch in S/H1 and S/H2, where the hold node takes more than half of the channel charge).
+so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). The gain of two needs no matched ratio. S/H1 and S/H2, two nMOS regulated-cascode current memories, store the same current one after the other, and the pMOS memory S/H3 takes their sum. Each memory holds its gate on a MIM capacitor through a transmission-gate switch with a dummy of about half its size that cancels its charge injection. The dummies' widths are tuned against the kit-cell drivers, which raise SB about 0.1 ns before S falls.
 
 ## Block diagram
 
@@ -33,51 +33,80 @@ so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). The gain of 
 | Drivers | cells/drivers.spice | kit cells from the sequencer's enables to true and complement switch drives |
 | Top | cells/haicur.spice | instances, nets and wire loads |
 | Sequencer | rtl/haicur_seq.sv | phase counter, bit register, serial and parallel output |
+| Core layout | layout/core.tcl | Magic script that draws the core into build/layout |
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/haicur.toml` on 2026-12-24, on the schematic (no block is drawn yet), with the cells of the commit that added this table. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Open rows are listed with their reasons in signoff/pending.
+Every figure in the first two tables was printed by `signoff run signoff/haicur.toml -j 8` on 2026-12-24 at commit 7c07c4b, on the schematic. The converter's benches still simulate the core from its schematic, which carries 16 aF from each hold node to its memory's output, the coupling that Magic extracts for the drawn gate switch. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Open rows are listed with their reasons in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| codes_typical, codes: worst code error on the eight inputs | at most 1 LSB | 1 | 1 | 1 | met |
-| codes_1msps (stretch): worst code error at 1 MS/s | at most 1 LSB | 12 | | | missed |
-| power at 5 uA | at most 350 uW | 209 | | | met |
-| doubling: worst error over five inputs | at most 20 nA | 7.8 | 14.7 | 10.9 | met |
-| rout_sh1, rout_sh2 | at least 100 MOhm | 139 | 111 | 128 | met |
-| rout_sh3 | at least 100 MOhm | 136 | 106 | 112 | met |
-| offset, 3-sigma bounds of 30 samples | within 20 nA | -16.2, +18.5 | -14.7, +16.3 | -24.5, +27.6 | missed at ff_hot |
-| nmem_sample_pm | at least 45 deg | 69.1 | 57.8 | 67.2 | met |
-| nmem_rgc_pm | at least 45 deg | 52.5 | 53.7 | 52.6 | met |
-| pmem_sample_pm | at least 45 deg | 63.6 | 52.7 | 64.7 | met |
-| pmem_rgc_pm | at least 45 deg | 61.7 | 60.6 | 66.7 | met |
-| tia_pm | at least 45 deg | 68.2 | 58.9 | 79.2 | met |
-| iref_match, 3-sigma bounds of 30 samples | within 0.16 % | -0.62, +0.52 | -0.69, +0.60 | -0.58, +0.45 | missed |
-| gate_order: S/H3 closes after S/H2 opens | at least 0.1 ns | 0.38 | 0.59 | 0.28 | met |
-| steer_order: park closes before bus opens | at least 0.1 ns | 0.74 | 1.27 | 0.56 | met |
-| cmp_recovery: wrong decisions in the step sequence | 0 | 0 | 0 | 0 | met |
+| codes_typical, codes: worst code error on the eight inputs | at most 1 LSB | 1 | 0 | 1 | met |
+| transfer: input-referred error from the last residue | within 0.5 LSB | -0.37 to +0.06 | -0.30 to -0.05 | -0.30 to +0.32 | met |
+| codes_1msps (stretch): worst code error at 1 MS/s | at most 1 LSB | 14 | | | missed |
+| power at 5 uA | at most 350 uW | 278 | | | met |
+| doubling: worst error over five inputs | at most 20 nA | 11.8 | 18.3 | 17.4 | met |
+| doubling_settling: 50 ns less 100 ns phases | at most 1 nA | | 1.77 | | missed |
+| rout_sh1, rout_sh2 | at least 100 MOhm | 134 | 107 | 124 | met |
+| rout_sh3 | at least 100 MOhm | 94.0 | 72.6 | 89.7 | missed |
+| offset, 3-sigma bounds of 30 samples | within 20 nA | -11.0, +9.6 | -9.4, +10.3 | -12.6, +10.2 | met |
+| iref_match, 3-sigma bounds of 30 samples (worst of BUS and CMP at 0.6 to 0.8 V) | within 0.16 % | -0.139, +0.093 | -0.152, +0.104 | -0.143, +0.083 | met |
+| nmem_sample_pm, nmem_rgc_pm | at least 45 deg | 77.3, 52.1 | 67.2, 53.4 | 76.0, 51.9 | met |
+| pmem_sample_pm, pmem_rgc_pm | at least 45 deg | 63.5, 61.3 | 52.6, 60.1 | 64.7, 66.3 | met |
+| tia_pm | at least 45 deg | 66.5 | 58.4 | 76.8 | met |
+| gate_order, steer_order | at least 0.1 ns | 0.39, 0.69 | 0.62, 1.19 | 0.28, 0.53 | met |
+| cmp_recovery: wrong decisions | 0 | 0 | 0 | 0 | met |
 | model, sequencer bench, reset test, flow | | | | | not built |
 
-Codes from the same run, at 500 kS/s:
+The transfer figure is code + (2 I8 - b8 Iref) / Iref - 256 Iin / Iref, read from the currents of the comparator's feedback devices and of the mirror's RC switch late in C8. It shows the systematic error below one code, reference source included. Codes and transfer figures from the same run, at 500 kS/s:
 
 | Iin (uA) | 0.2 | 1.3 | 2.9 | 4.98 | 5.02 | 6.7 | 8.1 | 9.8 |
 |---|---|---|---|---|---|---|---|---|
 | ideal | 5 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
-| tt | 5 | 33 | 74 | 128 | 129 | 172 | 208 | 251 |
-| ss_cold | 5 | 33 | 74 | 128 | 129 | 172 | 208 | 251 |
-| ff_hot | 5 | 33 | 74 | 128 | 129 | 172 | 208 | 251 |
+| tt code | 4 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
+| tt transfer (LSB) | -0.37 | -0.12 | -0.06 | -0.14 | +0.03 | +0.05 | +0.06 | -0.02 |
+| ss_cold code | 5 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
+| ss_cold transfer (LSB) | -0.10 | -0.19 | -0.21 | -0.30 | -0.05 | -0.18 | -0.19 | -0.23 |
+| ff_hot code | 5 | 32 | 74 | 128 | 128 | 171 | 207 | 250 |
+| ff_hot transfer (LSB) | -0.13 | -0.30 | -0.24 | +0.32 | +0.28 | +0.01 | +0.09 | +0.11 |
 
-The codes above mid-scale read one high at every corner, which places the converter's input-referred error near +20 to +28 nA there. Supply power over a conversion at tt is 208 to 234 uW over the eight inputs (the sequencer's own power will come from the flow's report). BUS stays between 1.08 and 1.24 V while S/H3 samples and between 0.69 and 0.78 V in the residue phases at tt, and CMP between 0.37 and 0.84 V in the compare phases. Held-current noise has not been estimated yet.
+The codes that miss by one sit within 0.4 LSB of a code edge in the transfer figure. At ff_hot at 4.98 uA the first decision comes out 1 although the settled residue says 0, because S/H3 still delivers a few nA more at the mid-phase strobe than at the end of C1. BUS is 0.70 V at the end of idle at tt, where S/H1 holds it in the reset state.
+
+### Drawn core
+
+![memory core](doc/core_layout.png)
+
+The core is 143.6 x 34.6 um (5,062 um2 in signoff's figure), drawn by layout/core.tcl. `signoff run signoff/core.toml` at commit 7c07c4b passes DRC (KLayout's deck and Magic's full rules), LVS and extraction. On the extracted netlist core_doubling misses (9 to 50 nA at tt, 23 to 42 nA at ss_cold and 59 to 137 nA at ff_hot), so the drawn core is not signed off and the converter's benches keep the schematic core. Magic extracts 16.6 aF from hold node to output in S/H1 and S/H2 and 16.4 aF in S/H3.
+
+### Noise estimate
+
+ngspice's devices are silent in transient, so held-current noise is an estimate from .noise, made by `make noise` at commit 7c07c4b on the schematic. Each memory samples at its top current (10 uA into S/H1, 20 uA into S/H3), and the noise frozen on its hold node is multiplied by its memory transistor's gm. Each cycle adds the noise of S/H1, S/H2 and S/H3 to twice the residue, so the input-referred variance is (2 n1^2 + n3^2) / 3.
+
+| Corner | S/H1 hold node (uV rms) | S/H1 (nA rms) | S/H3 hold node (uV rms) | S/H3 (nA rms) | input-referred (nA rms) |
+|---|---|---|---|---|---|
+| tt | 178 | 28.7 | 176 | 42.6 | 34.0 |
+| ss_cold | 142 | 25.4 | 152 | 43.1 | 32.4 |
+| ff_hot | 206 | 29.0 | 234 | 44.3 | 34.9 |
+
+This estimate is about 0.9 LSB rms at the input, more than twice the 15 nA that the plan expected, because the sampled noise on each hold node is about 1.8 times kT/C_H. Its consequences for the codes have not been worked out yet.
 
 ## Set-up
 
-The machine must have ngspice 45 with its XSPICE code models and d_cosim for Icarus, Icarus Verilog 13, and the SKY130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages that the project uses (make, tcl, tcllib) and stops with a message that names any other tool that is missing.
+The machine must have ngspice 45 with its XSPICE code models and d_cosim for Icarus, Icarus Verilog 13, Magic, Netgen, KLayout and the SKY130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages that the project uses (make, tcl, tcllib) and stops with a message that names any other tool that is missing.
 
     make typ              # whole ADC at tt, the eight locked inputs; make typ IIN=5.3u converts one
-    make test             # the project's own tests, the pending list, then signoff run
+    make test             # the project's own tests, the pending list, then signoff run on each configuration
 
-`make corners` runs every bench at every corner with the mismatch samples. `make layout`, `make model`, `make logic` and `make datasheet` stop with a message until their parts are built.
+| Target | What it does |
+|---|---|
+| `make typ` | converts at tt and prints code, ideal code and transfer figure for each input |
+| `make layout` | draws the core with layout/core.tcl and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, core_doubling) |
+| `make corners` | every bench at every corner with the mismatch samples, tables in build/corners/spec |
+| `make crossings` | each block's shortest bench at the corner crossings (CORNERS=name,... picks some) |
+| `make noise` | the held-current noise estimate below |
+
+`make model`, `make logic` and `make datasheet` stop with a message until their parts are built. `scripts/layout_plot.py` ($PYTHON_EXE, which has KLayout's module) makes doc/core_layout.png from the built GDS.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). `make test` ends with `signoff run signoff/haicur.toml`, which runs every bench at the tt, ss_cold and ff_hot corners and holds each figure to the specification's limits in signoff/haicur.limits.toml. Its last line gives the verdict, and only SIGNOFF PASS is signed off. A row or part that is not met or not built yet is listed, with its reason, in signoff/pending, which `make test` prints. While that list has entries, the verdict is SIGNOFF OPEN at best.
+The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). `make test` ends with `signoff run` on signoff/core.toml, the drawn core, and on signoff/haicur.toml, the converter, which run every bench at the tt, ss_cold and ff_hot corners and hold each figure to the specification's limits in the two locked limits files. Each run's last line gives its verdict, and only SIGNOFF PASS is signed off. A row or part that is not met or not built yet is listed, with its reason, in signoff/pending, which `make test` prints. While that list has entries, the verdict is SIGNOFF OPEN at best.
