@@ -46,8 +46,8 @@ Findings of the first review
      - Switches and dummies are nfet_01v8_lvt (at least 0.42 um wide) and
        pfet_01v8_lvt, with Ron times C_H at most 1 ns at ss_cold.
      - doubling at ss_cold, which prints each gate switch's on-resistance
-       (open: up to 19.4 kOhm at ss_cold, about 6 ns, listed in
-       signoff/pending)
+       in the first cut, and now the doubling_settling row at ss_cold
+       (open: 1.77 nA, listed in signoff/pending)
    * - DR4
      - With M1's drain at 0.45 to 0.55 V the cascode has too little headroom
        at a 0.6 V output, so output resistance collapses at the window's
@@ -78,7 +78,9 @@ Findings of the first review
      - medium
      - The schematic carries 10 aF from each hold node to its output, and the
        layout shields the hold node.
-     - rout rows (the extracted core once it is drawn)
+     - rout rows on the schematic with a 16 aF estimate taken from the
+       extracted switch; the rout bench has not yet run on the extracted
+       core
    * - DR8
      - A 40-period frame at 40 MHz leaves about 370 nA of settling error.
      - medium (stretch row)
@@ -144,7 +146,8 @@ gave four more cases. Each was then run on the shortest bench that shows it.
      - The mirror's 3-sigma error is budgeted at 0.16 %, what the
        input-referred budget leaves at full scale, and is run with 30
        fixed-seed samples at every corner.
-     - iref_match row (open: 0.57 % at tt)
+     - iref_match row (met: -0.152 / +0.104 % at ss_cold, the worst
+       corner)
    * - SR3
      - The injection and coupling limits for layout were worked at the
        lowest memory current and a 0.3 V swing. At the top current and the
@@ -153,7 +156,8 @@ gave four more cases. Each was then run on the shortest bench that shows it.
      - medium
      - The limits are restated at the top current and the ff_hot swing, and
        are part of the drawn core's description in signoff/pending.
-     - doubling and rout rows on the extracted core (pending)
+     - core_doubling on the extracted core (open, in signoff/pending); the
+       rout rows have not yet run on the extracted core
    * - SR4
      - A rout bench that holds zero current passes while the memory fails at
        full scale, because gm multiplies the hold-node coupling.
@@ -225,8 +229,7 @@ cases below were then rerun on the benches named.
      - S/H1 stays diode-connected on BUS in idle (the sequencer's reset
        state), and the adc bench idles two periods before the measured
        conversion and prints BUS at the end of idle.
-     - codes and transfer rows, bus_idle_v in the adc bench's log,
-       tests/cosim.test
+     - codes and transfer rows, bus_idle_v in the adc bench's log
 
 Findings of the review of the revised plan
 ------------------------------------------
@@ -247,8 +250,9 @@ Findings of the review of the revised plan
      - The schematics carry 16 aF from hold node to output, the figure that
        Magic extracts for the drawn switch and its straps. S/H1 and S/H2 got
        a 13 x 13 um MIM. S/H3 is still short (see signoff/pending).
-     - rout_sh1, rout_sh2, rout_sh3 on the schematic with the estimate, and
-       on the extracted core
+     - rout_sh1, rout_sh2, rout_sh3 on the schematic with the estimate
+       (rout_sh3 open); core_doubling on the extracted core (open). The rout
+       bench has not yet run on the extracted core
    * - RP2
      - Held-current noise was put too low, and CI never sees it.
      - high
