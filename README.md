@@ -88,7 +88,7 @@ ngspice's devices are silent in transient, so held-current noise is an estimate 
 | ss_cold | 142 | 25.4 | 152 | 43.1 | 32.4 |
 | ff_hot | 206 | 29.0 | 234 | 44.3 | 34.9 |
 
-This estimate is about 0.9 LSB rms at the input, more than twice the 15 nA estimated from gm sqrt(kT/C_H) alone, because the sampled noise on each hold node is about 1.8 times kT/C_H. Its consequences for the codes have not been worked out yet.
+This estimate is about 0.9 LSB rms at the input, more than twice the earlier estimate of 15 nA, which took gm sqrt(kT/C_H) alone, because the sampled noise on each hold node is about 1.8 times sqrt(kT/C_H). Its consequences for the codes have not been worked out yet.
 
 ## Set-up
 
