@@ -16,18 +16,18 @@ build/rtl/haicur_cosim.vvp: rtl/haicur_seq.sv rtl/haicur_cosim.sv scripts/rtl.tc
 
 typ:
 	$(TCLSH) scripts/typ.tcl --check $(TYP_ARGS)
-	$(MAKE) --no-print-directory rtl
+	$(MAKE) --no-print-directory rtl layout-build
 	$(TCLSH) scripts/typ.tcl $(TYP_ARGS)
 
-corners: rtl
+corners: rtl layout-build
 	$(TCLSH) scripts/corners.tcl
 
 crossings:
 	$(TCLSH) scripts/crossings.tcl --check '$(CORNERS)'
-	$(MAKE) --no-print-directory rtl
+	$(MAKE) --no-print-directory rtl layout-build
 	$(TCLSH) scripts/crossings.tcl '$(CORNERS)'
 
-noise:
+noise: layout-build
 	$(TCLSH) scripts/noise.tcl
 
 test: rtl layout-build

@@ -3,7 +3,6 @@
 * memory transistor and hold capacitor
 xm1 drain hold VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, so its gate adds to the hold capacitance and its drain resistance is high
 xch hold VSS sky130_fd_pr__cap_mim_m3_1 W=13 L=13 $ with the gate of xm1 about 0.44 pF, so the drawn switch coupling still leaves 100 MOhm at ss_cold
-cwire hold out 16a $ coupling across the drawn gate switch, 7.8 aF a half, and its straps
 
 * regulated cascode
 xm2 out gate2 drain VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a low saturation voltage above the drain at 0.6 V
@@ -13,7 +12,7 @@ xcc gate2 VSS sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7 $ makes gate2 the dominant 
 
 * bias sources
 xja source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ one unit at four times the length, 2 uA into the output, long because little headroom is left across it with the output at 1.2 V at ss_cold
-xjac out VBPC source VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four times the unit ratio and short, so the source node settles fast when the held output steps up close to it at ff_hot. Shorter lengths lose output resistance at ss_cold
+xjac out VBPC source VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ wide, so its low source-gate voltage keeps xja saturated at ss_cold under the raised VBPC. Short, so the source node settles fast when the held output steps up close to it at ff_hot
 xjb drain VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three units, 6 uA into the regulated drain
 
 * gate switch and dummies

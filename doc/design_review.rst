@@ -78,9 +78,8 @@ Findings of the first review
      - medium
      - The schematic carries 10 aF from each hold node to its output, and the
        layout shields the hold node.
-     - rout rows on the schematic with a 16 aF estimate taken from the
-       extracted switch; the rout bench has not yet run on the extracted
-       core
+     - rout rows on the extracted core in signoff/haicur.toml (rout_sh3
+       open)
    * - DR8
      - A 40-period frame at 40 MHz leaves about 370 nA of settling error.
      - medium (stretch row)
@@ -247,12 +246,14 @@ Findings of the review of the revised plan
      - The gate switch's own drain-to-source coupling, which no shield
        reaches, lowers each memory's hold output resistance below 100 MOhm.
      - high
-     - The schematics carry 16 aF from hold node to output, the figure that
-       Magic extracts for the drawn switch and its straps. S/H1 and S/H2 got
-       a 13 x 13 um MIM. S/H3 is still short (see signoff/pending).
-     - rout_sh1, rout_sh2, rout_sh3 on the schematic with the estimate
-       (rout_sh3 open); core_doubling on the extracted core (open). The rout
-       bench has not yet run on the extracted core
+     - Until the core was drawn the schematics carried 16 aF from hold node
+       to output, the figure that Magic extracts for the drawn switch and its
+       straps. S/H1 and S/H2 got a 13 x 13 um MIM. The converter's benches
+       now simulate the extracted core, and S/H3 is still short (see
+       signoff/pending).
+     - rout_sh1, rout_sh2, rout_sh3 and doubling on the extracted core in
+       signoff/haicur.toml, and core_doubling in signoff/core.toml (rout_sh3,
+       doubling and core_doubling open)
    * - RP2
      - Held-current noise was put too low, and CI never sees it.
      - high

@@ -95,19 +95,52 @@ Hold output resistance with the drawn switch coupling
    MIM slowed its sampling at the lowest current at ff_hot so far that the
    doubling figure at 50 ns phases rose by 7 nA. rout_sh3 stays open.
 
-Extracted core
-   The core drawn by layout/core.tcl is DRC clean and matches its
-   schematic, but on its extracted netlist the core_doubling row reads 9 to
-   50 nA at tt, -23 to -42 nA at ss_cold and 59 to 137 nA at ff_hot
-   (``signoff run signoff/core.toml``). With 100 ns phases the same runs
-   read 0.3 to 17, -17 to -34 and 17 to 56 nA, so much of the loss is
-   settling that the drawn parasitics slow (Magic puts about 18 fF more on
-   each nMOS hold node, mostly met4 over the met3 shield, and couples each
-   hold node about 7 to 12 aF more to S than to SB). The dummies were tuned
-   on the schematic to about 10 nm, so the remaining step follows the
-   extracted hold-to-drive coupling. The converter's benches therefore still
-   simulate the schematic with the coupling estimate, and core_doubling is
-   open.
+Extracted core, first drawing
+   The first drawing was DRC clean and matched its schematic, but on its
+   extracted netlist the core_doubling row read 9 to 50 nA at tt, -23 to
+   -42 nA at ss_cold and 59 to 137 nA at ff_hot (``signoff run
+   signoff/core.toml`` at 7c07c4b), and 0.3 to 17, -17 to -34 and 17 to
+   56 nA with 100 ns phases. Three causes were found, in the entries below.
+   They were traced with copies of the doubling deck on the extracted netlist,
+   with groups of extracted capacitors deleted or device widths edited, and
+   with ammeters in each memory's bus steering. Those copies are scratch runs
+   and are not part of the project.
+
+Bias lines beside switching tracks
+   The channel router put the bias nets on tracks next to switching nets:
+   VBPC beside BUS (4.5 fF) and the nMOS memories' source nodes (5.0 fF),
+   VBP beside their drain nodes (4.8 fF), and VBN beside S/H3's output
+   (2.6 fF). Deleting the bias nets' extracted capacitors took the tt 0.5 uA
+   figure from 50 to 6 nA. More decoupling did not help (1.8 pF more on VBP,
+   0.8 pF on VBPC and a 3.2 pF VBN decap gave 22 and 23 nA against 21), so
+   each bias net now runs between two VSS tracks tied to the plate. That
+   alone gave 21 nA at tt 0.5 uA and -5 to -14 nA at ss_cold.
+
+Output source in triode at ff_hot
+   At ff_hot BUS and PARKP sit about 0.43 V below VDD while S/H3 samples,
+   and the nMOS memories' output sources were left with 0.05 V across the
+   cascode xjac. Their source node then recovered over tens of
+   nanoseconds, and S/H1 and S/H2 delivered 13 to 18 nA less at 50 ns than
+   at 100 ns phases. VBPC's diode in the bias block went from 1/3 to 2/3,
+   which took ff_hot 0.5 uA from 52 to 23 nA but took rout_sh1 and rout_sh2
+   to 92 MOhm at ss_cold, where the unit source xja lost headroom. xjac at
+   twice its width gives it back (100.8 MOhm at ss_cold).
+
+S/H3 ringing in sampling on the drawn core
+   On the extracted core S/H3's hold node rang at about 20 ns period through
+   its sampling phase at tt and ff_hot, because its sampling loop and its
+   regulated cascode cross near the same frequency (46 and 47 MHz at
+   ff_hot on the schematic). The amplifier now runs at 4 uA (load 8/2),
+   which took tt 0.5 uA to 4 nA. At 4 uA xm4's source-gate voltage lowered
+   the drain by about 25 mV, and rout_sh3 fell to 16 MOhm at ss_cold
+   because xm2 left saturation at 22 uA. A follower xm3 of 2/1 gave 40 MOhm,
+   and 1/1 restores the drain (72.3 MOhm, as before). Other tries: xm4 at
+   10/1 with the follower at 1 uA read -95 nA at tt 0.5 uA, and with the
+   follower at 2 uA 32 nA; the amplifier at 8 uA rang in hold (63 nA step
+   at the read). A larger S/H3 MIM (16 or 19 um) made ff_hot worse (31 and
+   44 nA at 0.5 uA), and so did more current in the nMOS memories' cascode
+   amplifiers (48 to 54 nA). The ff_hot figure at 50 ns phases stays 23 to
+   43 nA above the one at 100 ns, mostly S/H3's sampling, and is open.
 
 Longer cascode and amplifier in the nMOS memory
    Lengthening M2 and M3 to 1 um raised the intrinsic output resistance to

@@ -3,7 +3,7 @@
 
 # fingers, and the order of devices along each row; every other size comes from the netlists
 set fingers {
-    mem_n {xm1 2 xm2 2 xm3 4 xm3l 1 xja 2 xjac 2 xjb 2 xop 1 xpp 1}
+    mem_n {xm1 2 xm2 2 xm3 4 xm3l 1 xja 2 xjac 4 xjb 2 xop 1 xpp 1}
     mem_p {xm1 2 xm2 4 xm3 1 xm3s 1 xm4 1 xm4c 1 xm4l 1 xja 1 xjac 2 xjb 2 xoxp 2}
 }
 set rows {
@@ -338,6 +338,10 @@ foreach {inst cell} $memories {
     }
 }
 
+# each bias net runs between two VSS tracks, because a kick from a switching net
+# settles only with the bias cell's slow time constant
+set biasnets {VBP VBPC VBN VBNC}
+
 # each switch's S and SB share one item two tracks high, so the pair runs side by side
 set item_of {}
 dict for {net range} $span { dict set item_of $net $net }
@@ -390,7 +394,7 @@ while {[llength $todo]} {
     }
     foreach entry [lsort -real -index 1 $ready] {
         lassign $entry item a b
-        set height [expr {[dict exists $pairs $item] ? 2 : 1}]
+        set height [expr {[dict exists $pairs $item] ? 2 : ($item in $::biasnets ? 3 : 1)}]
         set free 1
         for {set j $k} {$j < $k + $height} {incr j} {
             if {[dict exists $busy $j]} {
@@ -407,6 +411,8 @@ while {[llength $todo]} {
             lassign [dict get $pairs $item] lower upper
             dict set level $lower $k
             dict set level $upper [expr {$k + 1}]
+        } elseif {$height == 3} {
+            dict set level $item [expr {$k + 1}]
         } else {
             dict set level $item $k
         }
@@ -414,7 +420,7 @@ while {[llength $todo]} {
     }
     incr k
 }
-set ntracks [expr {1 + [tcl::mathfunc::max {*}[dict values $level]]}]
+set ntracks [expr {1 + max([tcl::mathfunc::max {*}[dict values $level]], [tcl::mathfunc::max {*}[dict values $top]])}]
 puts "core: [dict size $span] nets on $ntracks tracks"
 
 
@@ -498,6 +504,40 @@ foreach {inst cell} $memories {
 dict for {net range} $span {
     lassign $range a b
     hm2 [track $net] $a $b
+}
+
+# bias shields, tied to the plate away from the capacitors and the gate2 openings
+set openings {}
+foreach {inst cell} $memories {
+    set caps [lindex $netlist($cell) 1]
+    set capx [dict get $capat $inst]
+    lappend openings [list [expr {$capx - 0.5}] [expr {$capx + [lindex [dict get $caps xch] 1] + 0.5}]]
+    if {[dict exists $caps xcc]} {
+        set xi [expr {[dict get $left $inst] + 1.0}]
+        lappend openings [list [expr {$xi - 1.6}] [expr {$xi + 2.25 + [lindex [dict get $caps xcc] 1]}]]
+    }
+}
+foreach net $biasnets {
+    lassign [dict get $span $net] a b
+    foreach side {-1 1} {
+        set y [expr {[track $net] + 0.5*$side}]
+        hm2 $y [expr {$a - 0.3}] [expr {$b + 0.3}]
+        set n [expr {max(1, int(ceil(($b - $a + 0.6) / 5.0)))}]
+        set tied 0
+        for {set i 0} {$i <= $n} {incr i} {
+            set x [expr {$a - 0.3 + $i * ($b - $a + 0.6) / $n}]
+            set clear 1
+            foreach opening $openings {
+                lassign $opening xa xb
+                if {$x > $xa && $x < $xb} { set clear 0 }
+            }
+            if {$clear} {
+                via2 $x $y
+                incr tied
+            }
+        }
+        if {!$tied} { error "the $net shield at $y um has no way to the plate" }
+    }
 }
 
 # VSS stubs between each switch's output stub and its gate stub, tied to the plate
