@@ -142,6 +142,26 @@ S/H3 ringing in sampling on the drawn core
    amplifiers (48 to 54 nA). The ff_hot figure at 50 ns phases stays 23 to
    43 nA above the one at 100 ns, mostly S/H3's sampling, and is open.
 
+T-switch for S/H3
+   Without the gate switch's coupling S/H3 reads 319 MOhm at ss_cold, so
+   rout_sh3 is limited by that coupling alone. A T-switch (hold, middle
+   node, output) was built in a scratch copy of the schematics, each half
+   carrying the 16 aF estimate. With its middle node held only by its own
+   capacitance or by a 4 x 4 um MIM, rout_sh3 read 610, 322 and 274 MOhm
+   but the doubling bench read -270 nA at ss_cold and 0.5 uA and -4.8 uA at
+   ff_hot and 9.5 uA. The series resistance doubled and the sampling loop
+   rang through the phase, and when both switches opened on the same S and
+   SB edges the middle node swung by +100 and -330 mV while the inner switch
+   still conducted, so the hold node stepped by up to 5 mV. An outer switch
+   twice as wide, opened one clkdlybuf4s50 after the inner switch by a drive
+   NOR(EN6, s3_late) from the drivers cell, with the hold dummies refitted
+   (0.815 and 0.53 um), read rout_sh3 598, 314 and 268 MOhm, doubling within
+   16.2 nA and pmem_sample_pm 47.6 deg at ss_cold on the schematic, but
+   doubling_settling 2.67 nA at ss_cold. That version needs two more core
+   ports and driver outputs and a new drawing of the switch, and it was run
+   on the cells before the changes in the two entries above. It is not
+   built into the project yet.
+
 Longer cascode and amplifier in the nMOS memory
    Lengthening M2 and M3 to 1 um raised the intrinsic output resistance to
    401 MOhm but took the sampling phase margin to -17 degrees and the cascode
@@ -331,7 +351,7 @@ Measure windows in the log
 Corner crossings
 ----------------
 
-``make crossings`` ran each block's shortest bench once at ss with low
+``make crossings`` ran at commit 7c07c4b, on the schematic, each block's shortest bench once at ss with low
 passives (1.62 V, -20 C), ff with high passives (1.62 V, 85 C), and sf and fs
 (1.62 V, 27 C), without mismatch samples, so the offset and iref_match rows,
 which are defined on samples, were not judged there. Phase margins, gate_order
@@ -349,7 +369,8 @@ These missed, and are listed in signoff/pending:
 
 None of these was mended yet. Low supply with fast devices at 85 C leaves
 the nMOS memories' output sources with the least headroom, which is where
-their output resistance collapses.
+their output resistance collapses. The crossings have not been run again
+since the core was drawn and the cells changed at bbf0f26.
 
 Converter
 ---------

@@ -37,26 +37,26 @@ so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). The gain of 
 
 ## Results
 
-Every figure in the first two tables was printed by `signoff run signoff/haicur.toml -j 8` on 2026-12-24 at commit 7c07c4b, on the schematic. The converter's benches still simulate the core from its schematic, which carries 16 aF from each hold node to its memory's output, the coupling that Magic extracts for the drawn gate switch. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Open rows are listed with their reasons in signoff/pending.
+Every figure in the first two tables was printed by `signoff run signoff/haicur.toml -j 6` on 2026-12-24 on the tree of commit bbf0f26. The adc, doubling and rout benches simulate the drawn core from its Magic extraction; every other block (comparator, mirror, bias, park, drivers and the memory loop benches) is simulated from its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Open rows are listed with their reasons in signoff/pending.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| codes_typical, codes: worst code error on the eight inputs | at most 1 LSB | 1 | 0 | 1 | met |
-| transfer: input-referred error from the last residue | within 0.5 LSB | -0.37 to +0.06 | -0.30 to -0.05 | -0.30 to +0.32 | met |
-| codes_1msps (stretch): worst code error at 1 MS/s | at most 1 LSB | 14 | | | missed |
-| power at 5 uA | at most 350 uW | 278 | | | met |
-| doubling: worst error over five inputs | at most 20 nA | 11.8 | 18.3 | 17.4 | met |
-| doubling_settling: 50 ns less 100 ns phases | at most 1 nA | | 1.77 | | missed |
-| rout_sh1, rout_sh2 | at least 100 MOhm | 134 | 107 | 124 | met |
-| rout_sh3 | at least 100 MOhm | 94.0 | 72.6 | 89.7 | missed |
-| offset, 3-sigma bounds of 30 samples | within 20 nA | -11.0, +9.6 | -9.4, +10.3 | -12.6, +10.2 | met |
-| iref_match, 3-sigma bounds of 30 samples (worst of BUS and CMP at 0.6 to 0.8 V) | within 0.16 % | -0.139, +0.093 | -0.152, +0.104 | -0.143, +0.083 | met |
-| nmem_sample_pm, nmem_rgc_pm | at least 45 deg | 77.3, 52.1 | 67.2, 53.4 | 76.0, 51.9 | met |
-| pmem_sample_pm, pmem_rgc_pm | at least 45 deg | 63.5, 61.3 | 52.6, 60.1 | 64.7, 66.3 | met |
-| tia_pm | at least 45 deg | 66.5 | 58.4 | 76.8 | met |
-| gate_order, steer_order | at least 0.1 ns | 0.39, 0.69 | 0.62, 1.19 | 0.28, 0.53 | met |
-| cmp_recovery: wrong decisions | 0 | 0 | 0 | 0 | met |
-| model, sequencer bench, reset test, flow | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| codes_typical, codes: worst code error on the eight inputs | at most 1 LSB | 1 | 1 | 1 | extracted core | met |
+| transfer: input-referred error from the last residue | within 0.5 LSB | -0.42 to +0.14 | -0.31 to -0.12 | -0.41 to +0.91 | extracted core | missed at ff_hot |
+| codes_1msps (stretch): worst code error at 1 MS/s | at most 1 LSB | 17 | | | extracted core | missed |
+| power at 5 uA | at most 350 uW | 281 | | | extracted core | met |
+| doubling: worst error over five inputs | at most 20 nA | 9.4 | 14.9 | 35.1 | extracted core | missed at ff_hot |
+| doubling_settling: 50 ns less 100 ns phases | at most 1 nA | | 8.73 | | extracted core | missed |
+| rout_sh1, rout_sh2 | at least 100 MOhm | 146 | 112 | 139 | extracted core | met |
+| rout_sh3 | at least 100 MOhm | 104.7 | 80.5 | 93.5 | extracted core | missed |
+| offset, 3-sigma bounds of 30 samples | within 20 nA | -11.0, +9.6 | -9.4, +10.3 | -12.6, +10.2 | schematic | met |
+| iref_match, 3-sigma bounds of 30 samples (worst of BUS and CMP at 0.6 to 0.8 V) | within 0.16 % | -0.139, +0.093 | -0.152, +0.104 | -0.143, +0.083 | schematic | met |
+| nmem_sample_pm, nmem_rgc_pm | at least 45 deg | 77.6, 52.1 | 66.5, 53.4 | 76.4, 51.9 | schematic | met |
+| pmem_sample_pm, pmem_rgc_pm | at least 45 deg | 65.3, 45.9 | 54.0, 45.4 | 64.5, 52.1 | schematic | met |
+| tia_pm | at least 45 deg | 66.5 | 58.4 | 76.8 | schematic | met |
+| gate_order, steer_order | at least 0.1 ns | 0.39, 0.69 | 0.62, 1.19 | 0.28, 0.53 | schematic | met |
+| cmp_recovery: wrong decisions | 0 | 0 | 0 | 0 | schematic | met |
+| model, sequencer bench, reset test, flow | | | | | | not built |
 
 The transfer figure is code + (2 I8 - b8 Iref) / Iref - 256 Iin / Iref, read from the currents of the comparator's feedback devices and of the mirror's RC switch late in C8. It shows the systematic error below one code, reference source included. Codes and transfer figures from the same run, at 500 kS/s:
 
@@ -64,29 +64,37 @@ The transfer figure is code + (2 I8 - b8 Iref) / Iref - 256 Iin / Iref, read fro
 |---|---|---|---|---|---|---|---|---|
 | ideal | 5 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
 | tt code | 4 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
-| tt transfer (LSB) | -0.37 | -0.12 | -0.06 | -0.14 | +0.03 | +0.05 | +0.06 | -0.02 |
-| ss_cold code | 5 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
-| ss_cold transfer (LSB) | -0.10 | -0.19 | -0.21 | -0.30 | -0.05 | -0.18 | -0.19 | -0.23 |
-| ff_hot code | 5 | 32 | 74 | 128 | 128 | 171 | 207 | 250 |
-| ff_hot transfer (LSB) | -0.13 | -0.30 | -0.24 | +0.32 | +0.28 | +0.01 | +0.09 | +0.11 |
+| tt transfer (LSB) | -0.42 | -0.07 | +0.02 | -0.08 | +0.09 | +0.14 | +0.14 | +0.04 |
+| ss_cold code | 4 | 32 | 74 | 127 | 128 | 171 | 207 | 250 |
+| ss_cold transfer (LSB) | -0.26 | -0.29 | -0.24 | -0.24 | -0.12 | -0.21 | -0.23 | -0.31 |
+| ff_hot code | 5 | 32 | 74 | 128 | 129 | 172 | 208 | 251 |
+| ff_hot transfer (LSB) | +0.10 | -0.41 | +0.20 | +0.91 | +0.85 | +0.52 | +0.66 | +0.51 |
 
-The codes that miss by one sit within 0.4 LSB of a code edge in the transfer figure. At ff_hot at 4.98 uA the first decision comes out 1 although the settled residue says 0, because S/H3 still delivers a few nA more at the mid-phase strobe than at the end of C1. BUS is 0.70 V at the end of idle at tt, where S/H1 holds it in the reset state.
+At ff_hot the codes from 4.98 uA up read one high. The doubling bench shows the cause: with 50 ns phases S/H3 on the drawn core has not finished sampling, and its figure at ff_hot is 23 to 43 nA above the one with 100 ns phases. BUS is 0.71 V at the end of idle at tt, where S/H1 holds it in the reset state.
 
 ### Drawn core
 
 ![memory core](doc/core_layout.png)
 
-The core is 143.6 x 34.6 um (5,062 um2 in signoff's figure), drawn by layout/core.tcl. `signoff run signoff/core.toml` at commit 7c07c4b passes DRC (KLayout's deck and Magic's full rules), LVS and extraction. On the extracted netlist core_doubling misses (9 to 50 nA at tt, 23 to 42 nA at ss_cold and 59 to 137 nA at ff_hot), so the drawn core is not signed off and the converter's benches keep the schematic core. Magic extracts 16.6 aF from hold node to output in S/H1 and S/H2 and 16.4 aF in S/H3.
+The core is 152.7 x 36.6 um (5,690 um2 in signoff's figure), drawn by layout/core.tcl. Each bias net runs between two VSS tracks. `signoff run signoff/core.toml -j 6` on the tree of commit bbf0f26 passes DRC (KLayout's deck and Magic's full rules), LVS and extraction. On the extracted netlist core_doubling reads, in nA:
+
+| Iin (uA) | 0.5 | 2.5 | 5 | 7.5 | 9.5 |
+|---|---|---|---|---|---|
+| tt | +1.1 | +6.2 | +2.0 | -3.4 | -9.8 |
+| ss_cold | -13.1 | -9.9 | -14.4 | -14.7 | -11.6 |
+| ff_hot | +35.0 | +15.8 | +8.8 | +8.3 | +9.4 |
+
+It misses at ff_hot and 0.5 uA, so the drawn core is not signed off. With 100 ns phases the same point reads -8.3 nA.
 
 ### Noise estimate
 
-ngspice's devices are silent in transient, so held-current noise is an estimate from .noise, made by `make noise` at commit 7c07c4b on the schematic. Each memory samples at its top current (10 uA into S/H1, 20 uA into S/H3), and the noise frozen on its hold node is multiplied by its memory transistor's gm. Each cycle adds the noise of S/H1, S/H2 and S/H3 to twice the residue, so the input-referred variance is (2 n1^2 + n3^2) / 3.
+ngspice's devices are silent in transient, so held-current noise is an estimate from .noise, made by `make noise` on the tree of commit bbf0f26, on the schematic. Each memory samples at its top current (10 uA into S/H1, 20 uA into S/H3), and the noise frozen on its hold node is multiplied by its memory transistor's gm. Each cycle adds the noise of S/H1, S/H2 and S/H3 to twice the residue, so the input-referred variance is (2 n1^2 + n3^2) / 3.
 
 | Corner | S/H1 hold node (uV rms) | S/H1 (nA rms) | S/H3 hold node (uV rms) | S/H3 (nA rms) | input-referred (nA rms) |
 |---|---|---|---|---|---|
-| tt | 178 | 28.7 | 176 | 42.6 | 34.0 |
-| ss_cold | 142 | 25.4 | 152 | 43.1 | 32.4 |
-| ff_hot | 206 | 29.0 | 234 | 44.3 | 34.9 |
+| tt | 177 | 28.5 | 183 | 44.2 | 34.5 |
+| ss_cold | 141 | 25.3 | 152 | 43.1 | 32.3 |
+| ff_hot | 204 | 28.7 | 256 | 49.1 | 36.8 |
 
 This estimate is about 0.9 LSB rms at the input, more than twice the earlier estimate of 15 nA, which took gm sqrt(kT/C_H) alone, because the sampled noise on each hold node is about 1.8 times sqrt(kT/C_H). Its consequences for the codes have not been worked out yet.
 
