@@ -18,7 +18,7 @@ xpnc VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.
 xnnc VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ puts the unit nmos near 0.2 V drain-source at every corner
 
 * vbpc
-xppc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W=1 left the cascodes under VBPC in triode at ff_hot, where PARKP and BUS sit 0.41 V below VDD
+xppc VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W=1 left the cascodes under VBPC in triode at ff_hot, where PARKP and BUS sit about 0.4 V below VDD
 xnpcc npc VBNC VBPC VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit cascode
 xnpc npc VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
 

@@ -7,9 +7,9 @@ xch hold VDD sky130_fd_pr__cap_mim_m3_1 W=13 L=13 $ small enough for tau under 4
 * regulated cascode
 * the amplifier xm4 senses the drain through the follower xm3, because the vsg of a pmos amplifier alone moves too far over the corners and left xm1 in triode at ff_hot
 xm2 out gate2 drain VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for headroom at vdd-0.6 V and 22 uA, no wider so its gate keeps the loop fast
-xm3 VDD drain shift VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level shift, narrow so its gate-source voltage makes up for xm4 at 4 uA. xm2 leaves saturation at ss_cold if the drain falls 25 mV
+xm3 VDD drain shift VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level shift, narrow so its gate-source voltage makes up for xm4 at 4 uA. At 4/1 the drain fell far enough that xm2 left saturation at ss_cold
 xm3s shift VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA by the bias unit rule
-xm4 gate2 shift VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ standard vt, so the shift is the difference of an nmos and a pmos threshold. A wider one loads the follower enough to ring
+xm4 gate2 shift VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ standard vt, so the shift is the difference of an nmos and a pmos threshold. At 10/1 the drawn core settled worse at tt
 xm4c gate2 VBNC load VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascoded load for loop gain
 xm4l load VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA, four units. At 2 uA the drawn core rang through the 50 ns sampling phase, and at 8 uA it rang in hold
 

@@ -76,8 +76,8 @@ Findings of the first review
        resistance of tau over Cc, so 100 MOhm needs under 40 aF. The
        transistor models show none, so only the extracted core can fail.
      - medium
-     - The schematic carries 10 aF from each hold node to its output, and the
-       layout shields the hold node.
+     - The layout shields the hold node, and the converter's benches
+       simulate the extracted core, which carries the switch's own coupling.
      - rout rows on the extracted core in signoff/haicur.toml (rout_sh3
        open)
    * - DR8
@@ -153,10 +153,11 @@ gave four more cases. Each was then run on the shortest bench that shows it.
        ff_hot swing of 0.69 V, 8 aC and 13 aF give 5.7 nA and 6.4 nA, and
        S/H1 and S/H2 alone exceed the doubling row.
      - medium
-     - The limits are restated at the top current and the ff_hot swing, and
-       are part of the drawn core's description in signoff/pending.
-     - core_doubling on the extracted core (open, in signoff/pending); the
-       rout rows have not yet run on the extracted core
+     - The limits were restated at the top current and the ff_hot swing. The
+       drawn core is now judged on its extraction instead.
+     - core_doubling in signoff/core.toml and doubling and rout rows on the
+       extracted core in signoff/haicur.toml (core_doubling, doubling and
+       rout_sh3 open, in signoff/pending)
    * - SR4
      - A rout bench that holds zero current passes while the memory fails at
        full scale, because gm multiplies the hold-node coupling.

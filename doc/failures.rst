@@ -120,7 +120,7 @@ Output source in triode at ff_hot
    At ff_hot BUS and PARKP sit about 0.43 V below VDD while S/H3 samples,
    and the nMOS memories' output sources were left with 0.05 V across the
    cascode xjac. Their source node then recovered over tens of
-   nanoseconds, and S/H1 and S/H2 delivered 13 to 18 nA less at 50 ns than
+   nanoseconds, and S/H1 and S/H2 delivered 16 to 18 nA less at 50 ns than
    at 100 ns phases. VBPC's diode in the bias block went from 1/3 to 2/3,
    which took ff_hot 0.5 uA from 52 to 23 nA but took rout_sh1 and rout_sh2
    to 92 MOhm at ss_cold, where the unit source xja lost headroom. xjac at
@@ -131,15 +131,16 @@ S/H3 ringing in sampling on the drawn core
    its sampling phase at tt and ff_hot, because its sampling loop and its
    regulated cascode cross near the same frequency (46 and 47 MHz at
    ff_hot on the schematic). The amplifier now runs at 4 uA (load 8/2),
-   which took tt 0.5 uA to 4 nA. At 4 uA xm4's source-gate voltage lowered
-   the drain by about 25 mV, and rout_sh3 fell to 16 MOhm at ss_cold
-   because xm2 left saturation at 22 uA. A follower xm3 of 2/1 gave 40 MOhm,
-   and 1/1 restores the drain (72.3 MOhm, as before). Other tries: xm4 at
+   which took tt 0.5 uA to 4 nA. With the follower xm3 still 4/1, xm4's
+   larger source-gate voltage at 4 uA lowers the drain, and rout_sh3 fell to
+   16 MOhm at ss_cold, where xm2 is closest to leaving saturation at 22 uA.
+   A follower of 2/1 gave 40 MOhm, and 1/1 gives 72.3 MOhm, as before. Other tries: xm4 at
    10/1 with the follower at 1 uA read -95 nA at tt 0.5 uA, and with the
    follower at 2 uA 32 nA; the amplifier at 8 uA rang in hold (63 nA step
-   at the read). A larger S/H3 MIM (16 or 19 um) made ff_hot worse (31 and
-   44 nA at 0.5 uA), and so did more current in the nMOS memories' cascode
-   amplifiers (48 to 54 nA). The ff_hot figure at 50 ns phases stays 23 to
+   at the read). A larger S/H3 MIM (16 or 19 um) read 31 and 44 nA at
+   ff_hot and 0.5 uA against 36, and 9.0 and 12.7 nA at tt against 0.1.
+   More current in the nMOS memories' cascode amplifiers changed ff_hot
+   little (47 to 54 nA against 52). The ff_hot figure at 50 ns phases stays 23 to
    43 nA above the one at 100 ns, mostly S/H3's sampling, and is open.
 
 T-switch for S/H3
@@ -383,4 +384,6 @@ Fast frame
    conversion does, and the error fell to 3 to 12 LSB over the eight
    inputs. PARKC still sits about 15 to 20 mV below BUS in the input phases
    (0.70 V against 0.718 V at tt), so the column's capacitance still
-   charges into the sampling memory. The stretch row stays missed.
+   charges into the sampling memory. The stretch row stays missed. On the
+   extracted core (``signoff run signoff/haicur.toml`` on the tree of
+   commit bbf0f26) it reads 5 to 17 LSB.
