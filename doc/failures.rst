@@ -143,7 +143,23 @@ S/H3 ringing in sampling on the drawn core
    little (47 to 54 nA against 52). The ff_hot figure at 50 ns phases stays 23 to
    43 nA above the one at 100 ns, mostly S/H3's sampling, and is open.
 
-T-switch for S/H3
+S/H3's switch-on kick at ff_hot
+   S/H3's switches close onto an output parked near 0.8 V, which pulls its
+   hold node down by about 200 mV at ff_hot on the extracted core. The
+   cascode loop then rings with about a 22 ns period and leaves the hold
+   node about 0.37 mV low at the end of a 50 ns phase (+41 nA). A 13 um MIM
+   from gate2 to VSS stiffened the loop and took ff_hot at 0.5 uA to -2.3 nA
+   (-7.3 nA with the follower at 2 uA), but it lowered the crossover at
+   ss_cold to 12 to 18 MHz, where the figure at 50 ns phases then moved 31
+   to 33 nA away from the one at 100 ns.
+   The follower at 2 or 4 uA, its width scaled to keep the drain level,
+   raised the cascode loop's phase margin by 6 to 14 degrees but left ff_hot
+   at 28 nA and took the ss_cold settling figure from 8.7 to 13.1 nA. xjb at
+   8 uA read 46 nA at ff_hot, and a pMOS gate capacitor on gate2 gave 40.6 nA
+   of settling error at ss_cold. These were edits of the extracted netlist at
+   0.5 uA, made before the T-switch was built, and none was kept.
+
+T-switch for S/H3 on the schematic
    Without the gate switch's coupling S/H3 reads 319 MOhm at ss_cold, so
    rout_sh3 is limited by that coupling alone. A T-switch (hold, middle
    node, output) was built in a scratch copy of the schematics, each half
@@ -158,10 +174,44 @@ T-switch for S/H3
    NOR(EN6, s3_late) from the drivers cell, with the hold dummies refitted
    (0.815 and 0.53 um), read rout_sh3 598, 314 and 268 MOhm, doubling within
    16.2 nA and pmem_sample_pm 47.6 deg at ss_cold on the schematic, but
-   doubling_settling 2.67 nA at ss_cold. That version needs two more core
-   ports and driver outputs and a new drawing of the switch, and it was run
-   on the cells before the changes in the two entries above. It is not
-   built into the project yet.
+   doubling_settling 2.67 nA at ss_cold.
+
+T-switch for S/H3 in the drawn core
+   The same T-switch was then built into the cells, with drives S3O and S3OB
+   from the drivers cell, and drawn in the core with one middle node shared
+   by both halves on a short channel track. On the extracted core rout_sh3
+   read 211 MOhm at ss_cold, but the doubling row read -34 to -111 nA at
+   ss_cold and -66 nA at tt and 9.5 uA. SB rises about 0.3 ns before S falls,
+   and the middle node's track ran beside the drive tracks (0.53 fF to S3B in
+   the extraction), so SB kicked the middle node while the nMOS inner switch
+   still conducted. Deleting that one capacitance from the extracted netlist
+   took ss_cold to within 8 nA. Each half was then given its own middle node,
+   joined to its outer switch by a met1 bar along the row's edge with no
+   channel track, and the hold dummies were refitted on the extracted core
+   (xdn 0.775 um, where 0.815 um left tt at -34.5 nA at 9.5 uA). The
+   amplifier at 2 uA with the follower at 4/1, as in the schematic trial,
+   read -54 nA at ss_cold and 0.5 uA and 31 nA at tt, so it was kept at 4 uA.
+
+   With the output sink's cascode xjac at 12/3, rout_sh3 read 99.1 MOhm at
+   ff_hot at the bottom of the output range. At 24/3 it read 109 MOhm, but
+   the doubling row read 20.6 nA at tt and 0.5 uA, where the wider gate loads
+   VBNC. At 18/3, with xdn at 0.78 um, rout_sh3 read 106.8 and 166.5 MOhm at
+   ff_hot and ss_cold and the doubling row 18.6 nA at worst, but
+   core_doubling, whose kit cells are extracted, read 26.2 nA at ss_cold and
+   0.5 uA, 22.0 nA at tt and 0.5 uA and 21.7 nA at ss_cold and 2.5 uA. There
+   S/H3's hold node moves about 87 mV from the 19 uA level, rings with a 35
+   to 40 ns period and is still 0.36 mV short at the end of a 50 ns phase.
+
+   The converter then read code 1 for 5 at tt and 0.2 uA, 10 at ff_hot and
+   0.2 uA, and 72 for 74 at ff_hot and 2.9 uA (transfer -3.9 and +5.6 LSB),
+   with xjac at 12/3 as well. The T-switch costs about -150 nA input-referred
+   at tt at the lowest input, which the doubling bench, whose lowest S/H3
+   sample is 1 uA, does not show. Half-size dummies on the output for the
+   outer switch changed nothing, and outer switches at the inner switches'
+   size broke the conversion (code 123). The cells, drivers, benches and
+   layout script went back to the single switch. These runs were made with
+   signoff sim and signoff run on the extracted core, and the netlist edits
+   on copies of their run folders.
 
 Longer cascode and amplifier in the nMOS memory
    Lengthening M2 and M3 to 1 um raised the intrinsic output resistance to
@@ -352,26 +402,27 @@ Measure windows in the log
 Corner crossings
 ----------------
 
-``make crossings`` ran at commit 7c07c4b, on the schematic, each block's shortest bench once at ss with low
-passives (1.62 V, -20 C), ff with high passives (1.62 V, 85 C), and sf and fs
-(1.62 V, 27 C), without mismatch samples, so the offset and iref_match rows,
-which are defined on samples, were not judged there. Phase margins, gate_order
-and steer_order held everywhere (least 47.8 degrees, 0.42 ns and 0.75 ns).
-These missed, and are listed in signoff/pending:
+``make crossings`` ran again at commit 81af942, each block's shortest bench
+once at ss with low passives (1.62 V, -20 C), ff with high passives
+(1.62 V, 85 C), and sf and fs (1.62 V, 27 C). The doubling and rout benches
+simulated the extracted core. Mismatch samples were left out, so the offset and
+iref_match rows, which are defined on samples, were not judged there. Phase
+margins, gate_order and steer_order held everywhere (least 45.4 degrees,
+pmem_rgc_pm at ss_cold_low_rc, and 0.42 and 0.75 ns). These missed, and are
+listed in signoff/pending:
 
-- doubling at fs_low_vdd: 21 to 68 nA, growing with the input.
-- doubling at ff_hot_low_vdd, 0.5 uA: 28.5 nA.
-- rout_sh1 and rout_sh2: 37 MOhm at ff_hot_low_vdd, 56 at fs_low_vdd, 92 at
-  ss_cold_low_rc and 95 at sf_low_vdd.
-- rout_sh3: 61 MOhm at ss_cold_low_rc, 56 at sf_low_vdd, 96 at fs_low_vdd.
-- doubling_settling: 5.5 nA at ss_cold_low_rc and 13.6 nA at ff_hot_low_vdd,
-  both at 0.5 uA.
+- doubling: 19.6 to 60.2 nA at fs_low_vdd, growing with the input, 28.7 nA at
+  ff_hot_low_vdd and 0.5 uA, and 24.7 nA at ss_cold_low_rc and 9.5 uA.
+- rout_sh1 and rout_sh2: 97.1 MOhm at ss_cold_low_rc and 97.6 at
+  ff_hot_low_vdd.
+- rout_sh3: 40.2 MOhm at sf_low_vdd and 69.1 at ss_cold_low_rc.
+- doubling_settling: 3.1 to 7.4 nA at ss_cold_low_rc, and 25.8 nA at
+  ff_hot_low_vdd and 0.5 uA.
 - cmp_recovery: one wrong decision at ss_cold_low_rc.
 
-None of these was mended yet. Low supply with fast devices at 85 C leaves
-the nMOS memories' output sources with the least headroom, which is where
-their output resistance collapses. The crossings have not been run again
-since the core was drawn and the cells changed at bbf0f26.
+The first run, at commit 7c07c4b on the schematic, had read rout_sh1 and
+rout_sh2 down to 37 MOhm at ff_hot_low_vdd and doubling up to 68 nA at
+fs_low_vdd. None of these was mended yet.
 
 Converter
 ---------
