@@ -159,6 +159,11 @@ S/H3's switch-on kick at ff_hot
    of settling error at ss_cold. These were edits of the extracted netlist at
    0.5 uA, made before the T-switch was built, and none was kept.
 
+   A park diode at a quarter of its width, which raises PARKN toward the
+   sampling level, took ff_hot at 0.5 uA only from 35.1 to 31.2 nA, and at a
+   quarter of the width and twice the length the parked output lost its
+   headroom (471 nA). That was an edit of the extracted doubling netlist too.
+
 T-switch for S/H3 on the schematic
    Without the gate switch's coupling S/H3 reads 319 MOhm at ss_cold, so
    rout_sh3 is limited by that coupling alone. A T-switch (hold, middle
@@ -212,6 +217,23 @@ T-switch for S/H3 in the drawn core
    layout script went back to the single switch. These runs were made with
    signoff sim and signoff run on the extracted core, and the netlist edits
    on copies of their run folders.
+
+   The wrong codes come from the first S/H3 sample of the conversion, which
+   the doubling bench never makes. S3 has been open since power-up, so S1
+   starts from the hold level of the operating point (0.91 V, M1p near 95 uA
+   at tt). With the inner and outer switches in series, about 1.5 times the
+   single switch's resistance, the output overshot to 1.31 V (1.25 V with the
+   single switch), the drain rose to meet it so xm2 left saturation, gate2
+   slewed to 1.46 V, and the hold node rang with a 40 ns period. M1p ended S1
+   at 9.89 uA against 10.34 uA, 2I1 was stored as -0.42 uA for +0.4 uA, and
+   the later cycles doubled that. The middle nodes (0.13 and 1.53 V after the
+   idle time, about 2 fF) and the late opening of the outer switch moved the
+   hold node by no more than 16 uV. A second conversion read code 6 (+0.89
+   LSB). Outer switches four times the inner one settled that first sample
+   (code 5 on the edited netlist), but in the cells the doubling row read
+   53.1 nA at ff_hot and 0.5 uA and rout_sh3 82.8 MOhm at ff_hot. These runs
+   were made by hand on copies of the adc bench's run folder, with probes on
+   S/H3's nodes, and with signoff sim for the doubling and rout rows.
 
 Longer cascode and amplifier in the nMOS memory
    Lengthening M2 and M3 to 1 um raised the intrinsic output resistance to
