@@ -129,19 +129,19 @@ Output source in triode at ff_hot
 S/H3 ringing in sampling on the drawn core
    On the extracted core S/H3's hold node rang at about 20 ns period through
    its sampling phase at tt and ff_hot, because its sampling loop and its
-   regulated cascode cross near the same frequency (46 and 47 MHz at
-   ff_hot on the schematic). The amplifier now runs at 4 uA (load 8/2),
-   which took tt 0.5 uA to 4 nA. With the follower xm3 still 4/1, xm4's
-   larger source-gate voltage at 4 uA lowers the drain, and rout_sh3 fell to
-   16 MOhm at ss_cold, where xm2 is closest to leaving saturation at 22 uA.
-   A follower of 2/1 gave 40 MOhm, and 1/1 gives 72.3 MOhm, as before. Other tries: xm4 at
-   10/1 with the follower at 1 uA read -95 nA at tt 0.5 uA, and with the
-   follower at 2 uA 32 nA; the amplifier at 8 uA rang in hold (63 nA step
-   at the read). A larger S/H3 MIM (16 or 19 um) read 31 and 44 nA at
-   ff_hot and 0.5 uA against 36, and 9.0 and 12.7 nA at tt against 0.1.
-   More current in the nMOS memories' cascode amplifiers changed ff_hot
-   little (47 to 54 nA against 52). The ff_hot figure at 50 ns phases stays 23 to
-   43 nA above the one at 100 ns, mostly S/H3's sampling, and is open.
+   regulated cascode cross near the same frequency (46 and 47 MHz at ff_hot
+   on the schematic). The amplifier now runs at 4 uA (load 8/2), which took
+   tt 0.5 uA to 4 nA. With the follower xm3 still 4/1, xm4's larger
+   source-gate voltage at 4 uA lowers the drain, and rout_sh3 fell to 16 MOhm
+   at ss_cold, where xm2 is closest to leaving saturation at 22 uA. A
+   follower of 2/1 gave 40 MOhm, and 1/1 gives 72.3 MOhm, as before. Other
+   tries: xm4 at 10/1 with the follower at 1 uA read -95 nA at tt 0.5 uA, and
+   with the follower at 2 uA 32 nA; the amplifier at 8 uA rang in hold (63 nA
+   step at the read). A larger S/H3 MIM (16 or 19 um) read 31 and 44 nA at
+   ff_hot and 0.5 uA against 36, and 9.0 and 12.7 nA at tt against 0.1. More
+   current in the nMOS memories' cascode amplifiers changed ff_hot little (47
+   to 54 nA against 52). The ff_hot figure at 50 ns phases stays 23 to 43 nA
+   above the one at 100 ns, mostly S/H3's sampling, and is open.
 
 S/H3's switch-on kick at ff_hot
    S/H3's switches close onto an output parked near 0.8 V, which pulls its
