@@ -1,88 +1,174 @@
-haicur held-current noise estimate of each memory from .noise, sampling at the top current
-.param iin=10u sample3=0
+haicur held-current noise on the chain of memories, schematic core, from .noise at the top current
+.param iin=10u
 .option num_threads=1
 .include "cells/core.spice"
 .include "cells/bias.spice"
 .include "cells/park.spice"
+.include "cells/iref.spice"
 .include "cells/drivers.spice"
 
-* supply and bias
+* supply
 vvdd VDD VSS {vdd}
 vvss VSS 0 0
-ibias IBIAS VSS 10u
-rbias IBIAS VSS 1g
-xbias IBIAS VDD VSS VBP VBPC VBN VBNC bias
 
-* input: sourced into bus for s/h1, sunk from it at twice the level for s/h3
-iin VSS IIN dc {sample3 ? -2 * iin : iin} ac 1
-rin IIN VSS 1g
-cin IIN VSS 50f
+* pixel column: norton source of 200 MOhm and 1 pF
+iin VSS IIN {iin} ac 1
+rcolumn IIN VSS 200meg
+ccolumn IIN VSS 1p
 
+* reference: 10 uA into the pin from a 100 MOhm norton source, bias generator from the mirror's leg
+iref VSS IREF 10u
+rref IREF VSS 100meg
+
+* blocks as in the top, with its wire loads; the comparator is left out and CMP held at its trip level
 xcore BUS CMP PARKP PARKN VDD VSS VBP VBPC VBN VBNC S1 S1B O1 O1B P1 P1B S2 S2B O2 O2B P2 P2B S3 S3B OX OXB OC OCB P3 P3B core
+xiref IREF BUS CMP PARKP IBIAS VDD VSS RX RXB RC RCB RD RDB iref
+xbias IBIAS VDD VSS VBP VBPC VBN VBNC bias
 xpark IIN BUS PARKC PARKN PARKP VBP VBPC VBN VBNC VDD VSS IN INB PK PKB park
-cwire_bus BUS VSS 30f
-cwire_cmp CMP VSS 15f
-vcmp CMP VSS 0.9
+cbus BUS VSS 30f
+ccmp CMP VSS 15f
+vcmp CMP VSS 0.7
 
 xdrivers en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 VDD VSS
 + S1 S1B O1 O1B P1 P1B S2 S2B O2 O2B P2 P2B S3 S3B OX OXB OC OCB P3 P3B
 + RX RXB RC RCB RD RDB IN INB PK PKB STROBE drivers
 
-* s/h1 samples the input from bus (I1), or s/h3 does while s/h1 and s/h2 sample from their park load
-ven0 en0 VSS {vdd}
-ven1 en1 VSS {vdd * (1 - sample3)}
-ven2 en2 VSS {vdd * sample3}
-ven3 en3 VSS {vdd * sample3}
+* enables: S1 O1 P1 S2 O2 P2 S3 OX OC P3 RX RC RD IN PK STROBE, set in the control section
+ven0 en0 VSS 0
+ven1 en1 VSS 0
+ven2 en2 VSS 0
+ven3 en3 VSS 0
 ven4 en4 VSS 0
-ven5 en5 VSS {vdd}
-ven6 en6 VSS {vdd * sample3}
-ven7 en7 VSS {vdd * sample3}
+ven5 en5 VSS 0
+ven6 en6 VSS 0
+ven7 en7 VSS 0
 ven8 en8 VSS 0
-ven9 en9 VSS {vdd * (1 - sample3)}
+ven9 en9 VSS 0
 ven10 en10 VSS 0
 ven11 en11 VSS 0
-ven12 en12 VSS {vdd}
-ven13 en13 VSS {vdd}
+ven12 en12 VSS 0
+ven13 en13 VSS 0
 ven14 en14 VSS 0
 ven15 en15 VSS 0
+
+* writing current, into BUS
+iwrite VSS BUS 0
+
+* hold-node ties
+* a held memory's gate is tied at the level it was written to, so its channel and bias noise reach BUS
+* while its own hold node stays quiet. the ties are noiseless, because a 1 ohm tie would put the kT/C
+* of the hold capacitor back on the node. at 1e15 ohm a tie leaves the node to its own switch.
+vtie1 tie1 VSS 0
+vtie2 tie2 VSS 0
+vtie3 tie3 VSS 0
+rtie1 xcore.xsh1.hold tie1 1e15 noisy=0
+rtie2 xcore.xsh2.hold tie2 1e15 noisy=0
+rtie3 xcore.xsh3.hold tie3 1e15 noisy=0
+
+.csparam supply={vdd}
 
 .control
 set num_threads=1
 
-* s/h1: hold-node noise in sampling, times the gm of its memory transistor once held
-* shell variables carry each figure across the plots of the analyses
+* each case: the hold-node noise from 3 MHz to 100 GHz with every device's share written to a file,
+* then the band from 1 kHz to 3 MHz, which the memory cancels between sampling and reading
+
+* write: s/h1 and s/h2 sample 20 uA from the bench, s/h3 samples its own bias, iref on parkp, column on parkc
+foreach source ven0 ven1 ven3 ven4 ven6 ven12 ven14
+  alter @$source[dc] = $&supply
+end
+alter @iwrite[dc] = 20e-6
 op
-let gm = @m.xcore.xsh1.xm1.msky130_fd_pr__nfet_01v8[gm]
-set gm1 = "$&gm"
-noise v(xcore.xsh1.hold) iin dec 20 1k 100g
-let hold = onoise_total
-set hold1 = "$&hold"
+let level = v(xcore.xsh1.hold)
+alter @vtie1[dc] = $&level
+let level = v(xcore.xsh2.hold)
+alter @vtie2[dc] = $&level
 destroy all
 
-alterparam sample3 = 1
-reset
+* i1: s/h1 samples the column, s/h2 parked on its written level
+alter @iwrite[dc] = 0
+foreach source ven3 ven4 ven14
+  alter @$source[dc] = 0
+end
+foreach source ven5 ven13
+  alter @$source[dc] = $&supply
+end
+alter @rtie2[resistance] = 1
 op
-let gm = @m.xcore.xsh3.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
-set gm3 = "$&gm"
-noise v(xcore.xsh3.hold) iin dec 20 1k 100g
-let hold = onoise_total
-set hold3 = "$&hold"
+let id = abs(@m.xcore.xsh1.xm1.msky130_fd_pr__nfet_01v8[id]) * 1e6
+echo input_id_ua = $&id
+noise v(xcore.xsh1.hold) iin dec 40 3meg 100g 1
+let total = onoise_total * 1e6
+echo input_hold_uv = $&total
+print all > input.noise
+destroy all
+noise v(xcore.xsh1.hold) iin dec 20 1k 3meg
+let total = onoise_total * 1e6
+echo input_low_uv = $&total
+destroy all
 
-* input referred: each cycle adds the noise of s/h1, s/h2 and s/h3 to twice the residue, and
-* cycle j is divided by 2^j at the input, so the variance sums to (2 sh1^2 + sh3^2) / 3
-let hold1_uv = $hold1 * 1e6
-let hold3_uv = $hold3 * 1e6
-let gm1_us = $gm1 * 1e6
-let gm3_us = $gm3 * 1e6
-let sh1_na = $gm1 * $hold1 * 1e9
-let sh3_na = $gm3 * $hold3 * 1e9
-let input_na = sqrt((2 * sh1_na^2 + sh3_na^2) / 3)
-echo hold1_uv = $&hold1_uv
-echo gm1_us = $&gm1_us
-echo sh1_na = $&sh1_na
-echo hold3_uv = $&hold3_uv
-echo gm3_us = $&gm3_us
-echo sh3_na = $&sh3_na
-echo input_na = $&input_na
+* sj: s/h1 and s/h2 held on bus, s/h3 samples their 20 uA
+foreach source ven0 ven5 ven13
+  alter @$source[dc] = 0
+end
+foreach source ven4 ven7 ven14
+  alter @$source[dc] = $&supply
+end
+alter @rtie1[resistance] = 1
+op
+let id = abs(@m.xcore.xsh3.xm1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+echo sample3_id_ua = $&id
+let id = abs(@m.xcore.xsh1.xm1.msky130_fd_pr__nfet_01v8[id]) * 1e6
+echo held1_id_ua = $&id
+let gm = @m.xcore.xsh1.xm1.msky130_fd_pr__nfet_01v8[gm] * 1e6
+echo held1_gm_us = $&gm
+noise v(xcore.xsh3.hold) iin dec 40 3meg 100g 1
+let total = onoise_total * 1e6
+echo sample3_hold_uv = $&total
+print all > sample3.noise
+destroy all
+noise v(xcore.xsh3.hold) iin dec 20 1k 3meg
+let total = onoise_total * 1e6
+echo sample3_low_uv = $&total
+destroy all
+
+* write: s/h3 samples 20 uA taken from bus by the bench, s/h1 and s/h2 parked on their levels
+foreach source ven1 ven4
+  alter @$source[dc] = 0
+end
+foreach source ven2 ven5
+  alter @$source[dc] = $&supply
+end
+alter @iwrite[dc] = -20e-6
+op
+let level = v(xcore.xsh3.hold)
+alter @vtie3[dc] = $&level
+destroy all
+
+* aj with bj = 1: s/h3 held on bus, iref on bus, s/h1 samples the 10 uA left
+alter @iwrite[dc] = 0
+foreach source ven2 ven6 ven12
+  alter @$source[dc] = 0
+end
+foreach source ven0 ven1 ven10
+  alter @$source[dc] = $&supply
+end
+alter @rtie1[resistance] = 1e15
+alter @rtie3[resistance] = 1
+op
+let id = abs(@m.xcore.xsh1.xm1.msky130_fd_pr__nfet_01v8[id]) * 1e6
+echo sample1_id_ua = $&id
+let id = abs(@m.xcore.xsh3.xm1.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+echo held3_id_ua = $&id
+let gm = @m.xcore.xsh3.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e6
+echo held3_gm_us = $&gm
+noise v(xcore.xsh1.hold) iin dec 40 3meg 100g 1
+let total = onoise_total * 1e6
+echo sample1_hold_uv = $&total
+print all > sample1.noise
+destroy all
+noise v(xcore.xsh1.hold) iin dec 20 1k 3meg
+let total = onoise_total * 1e6
+echo sample1_low_uv = $&total
 .endc
 .end
