@@ -15,9 +15,10 @@ proc measure::value {text} {
     return [expr {$mantissa * [dict get $scale $suffix]}]
 }
 
-# input current given on the command line: a positive current with its unit prefix
+# input current given on the command line: a positive current with its unit prefix or an exponent,
+# because a bare number such as 5.3 is more likely a slip than 5.3 A
 proc measure::input_current {text} {
-    if {![regexp -nocase {^[0-9.e+-]+(meg|[fpnumk])$} [string trim $text]]} {
+    if {![regexp -nocase {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+(?:meg|[fpnumk])?|meg|[fpnumk])$} [string trim $text]]} {
         error "input current '$text' needs a number with a unit prefix, such as 5.3u"
     }
     set amps [value $text]

@@ -16,6 +16,11 @@ test input-empty {} -body { measure::input_current "" } -returnCodes error -matc
 test input-unitless {} -body { measure::input_current 5.3 } -returnCodes error -match glob -result {*unit prefix*}
 test input-negative {} -body { measure::input_current -5u } -returnCodes error -match glob -result {*positive*}
 test input-above-range {} -body { format %.4g [measure::input_current 12u] } -result 1.2e-05
+test input-exponent {} -body { format %.4g [measure::input_current 5.3e-6] } -result 5.3e-06
+test input-exponent-upper {} -body { format %.4g [measure::input_current 5.3E-6] } -result 5.3e-06
+test input-exponent-negative {} -body { measure::input_current -5.3e-6 } -returnCodes error -match glob -result {*positive*}
+test input-bare-exponent {} -body { measure::input_current e-6 } -returnCodes error -match glob -result {*unit prefix*}
+test input-two-points {} -body { measure::input_current 5.3.1u } -returnCodes error -match glob -result {*unit prefix*}
 
 # ideal code
 test ideal-mid {} -body { measure::ideal_code 5.3e-6 1e-5 } -result {135 0}
