@@ -8,7 +8,7 @@ haicur adc bench, one conversion of the whole converter with the co-simulated se
 .param settle_frames={fast}
 * the converter idles two periods after reset, so the measured frame is the first one after idle
 .param idle_periods=2
-.option num_threads=1
+.option num_threads=1 klu
 .include "cells/core.spice"
 .include "cells/haicur.spice"
 
@@ -52,7 +52,7 @@ abridge_out [code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d eoc
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=0.1n t_fall=0.1n
 
 * enables reach the drivers through kit cells, as they would from the sequencer's flops
-* the co-simulated sequencer sends the enables that are high in reset (S1 O1 P2 P3 RD PK) inverted,
+* the co-simulated sequencer sends the enables that are high in reset (S1 O1 P2 S3 RD PK) inverted,
 * because the operating point is taken before its first event, so those pass through inverters
 xen0 en0_r VSS VSS VDD VDD en0 sky130_fd_sc_hd__inv_1
 xen1 en1_r VSS VSS VDD VDD en1 sky130_fd_sc_hd__inv_1
@@ -60,10 +60,10 @@ xen2 en2_r VSS VSS VDD VDD en2 sky130_fd_sc_hd__buf_1
 xen3 en3_r VSS VSS VDD VDD en3 sky130_fd_sc_hd__buf_1
 xen4 en4_r VSS VSS VDD VDD en4 sky130_fd_sc_hd__buf_1
 xen5 en5_r VSS VSS VDD VDD en5 sky130_fd_sc_hd__inv_1
-xen6 en6_r VSS VSS VDD VDD en6 sky130_fd_sc_hd__buf_1
+xen6 en6_r VSS VSS VDD VDD en6 sky130_fd_sc_hd__inv_1
 xen7 en7_r VSS VSS VDD VDD en7 sky130_fd_sc_hd__buf_1
 xen8 en8_r VSS VSS VDD VDD en8 sky130_fd_sc_hd__buf_1
-xen9 en9_r VSS VSS VDD VDD en9 sky130_fd_sc_hd__inv_1
+xen9 en9_r VSS VSS VDD VDD en9 sky130_fd_sc_hd__buf_1
 xen10 en10_r VSS VSS VDD VDD en10 sky130_fd_sc_hd__buf_1
 xen11 en11_r VSS VSS VDD VDD en11 sky130_fd_sc_hd__buf_1
 xen12 en12_r VSS VSS VDD VDD en12 sky130_fd_sc_hd__inv_1
@@ -96,6 +96,10 @@ set num_threads=1
 save i(vvdd) v(xadc.BUS) v(xadc.CMP) code7 code6 code5 code4 code3 code2 code1 code0 eoc
 let start = (1 + idle_periods + settle_frames * frame_periods) * period
 let stop = start + (frame_periods + 0.6) * period
+* the XSPICE devices would cut trtol to 1 for the whole circuit and nearly double the time steps,
+* while the default of 7 keeps every code and transfer figure. A 1 ns maximum step moves the residue
+* by 0.02 LSB, so the step stays at 0.5 ns
+set xtrtol=7
 tran 0.5n $&stop
 
 * bus at the end of idle

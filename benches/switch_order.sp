@@ -55,10 +55,10 @@ xen2 en2_r 0 0 vdd vdd en2 sky130_fd_sc_hd__buf_1
 xen3 en3_r 0 0 vdd vdd en3 sky130_fd_sc_hd__buf_1
 xen4 en4_r 0 0 vdd vdd en4 sky130_fd_sc_hd__buf_1
 xen5 en5_r 0 0 vdd vdd en5 sky130_fd_sc_hd__inv_1
-xen6 en6_r 0 0 vdd vdd en6 sky130_fd_sc_hd__buf_1
+xen6 en6_r 0 0 vdd vdd en6 sky130_fd_sc_hd__inv_1
 xen7 en7_r 0 0 vdd vdd en7 sky130_fd_sc_hd__buf_1
 xen8 en8_r 0 0 vdd vdd en8 sky130_fd_sc_hd__buf_1
-xen9 en9_r 0 0 vdd vdd en9 sky130_fd_sc_hd__inv_1
+xen9 en9_r 0 0 vdd vdd en9 sky130_fd_sc_hd__buf_1
 xen10 en10_r 0 0 vdd vdd en10 sky130_fd_sc_hd__buf_1
 xen11 en11_r 0 0 vdd vdd en11 sky130_fd_sc_hd__buf_1
 xen12 en12_r 0 0 vdd vdd en12 sky130_fd_sc_hd__inv_1
@@ -73,7 +73,7 @@ xdrivers en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 v
 
 .control
 set num_threads=1
-save clock s1 s1b s2 s3 o1 o1b p1 p1b code7 code6 code5 code4 code3 code2 code1 code0 eoc
+save clock s1 s1b s2 s3 p3 ox o1 o1b p1 p1b code7 code6 code5 code4 code3 code2 code1 code0 eoc
 tran 0.1n 2100n
 
 * code after eoc
@@ -89,6 +89,11 @@ foreach bit code7 code6 code5 code4 code3 code2 code1 code0
   let weight = weight / 2
 end
 
+* reset state, S/H3 sampling its own bias
+meas tran s3_reset_v find v(s3) at=5n
+meas tran p3_reset_v find v(p3) at=5n
+meas tran ox_reset_v find v(ox) at=5n
+
 * I1 to I2 edge
 meas tran s1_open trig v(clock) val=half rise=1 td=270n targ v(s1) val=half fall=1 td=270n
 meas tran s1b_rise trig v(clock) val=half rise=1 td=270n targ v(s1b) val=half rise=1 td=270n
@@ -101,6 +106,10 @@ meas tran o1b_rise trig v(clock) val=half rise=1 td=270n targ v(o1b) val=half ri
 meas tran s1_close trig v(clock) val=half rise=1 td=620n targ v(s1) val=half rise=1 td=620n
 meas tran s1b_fall trig v(clock) val=half rise=1 td=620n targ v(s1b) val=half fall=1 td=620n
 
+* I2 to S1 edge, where S/H3 is already sampling and OX joins it to BUS
+meas tran s2_input_open trig v(clock) val=half rise=1 td=520n targ v(s2) val=half fall=1 td=520n
+meas tran ox_close trig v(clock) val=half rise=1 td=520n targ v(ox) val=half rise=1 td=520n
+
 * B1 to S2 edge
 meas tran s2_open trig v(clock) val=half rise=1 td=720n targ v(s2) val=half fall=1 td=720n
 meas tran s3_close trig v(clock) val=half rise=1 td=720n targ v(s3) val=half rise=1 td=720n
@@ -111,6 +120,7 @@ let s1_close_ns = s1_close * 1e9
 let s2_open_ns = s2_open * 1e9
 let s3_close_ns = s3_close * 1e9
 let s3_after_s2_ns = (s3_close - s2_open) * 1e9
+let ox_after_s2_ns = (ox_close - s2_input_open) * 1e9
 let p1_close_ns = p1_close * 1e9
 let o1_open_ns = o1_open * 1e9
 let o1_after_p1_ns = (o1_open - p1_close) * 1e9
@@ -126,6 +136,7 @@ echo "s1_close_ns = $&s1_close_ns"
 echo "s2_open_ns = $&s2_open_ns"
 echo "s3_close_ns = $&s3_close_ns"
 echo "s3_after_s2_ns = $&s3_after_s2_ns"
+echo "ox_after_s2_ns = $&ox_after_s2_ns"
 echo "p1_close_ns = $&p1_close_ns"
 echo "o1_open_ns = $&o1_open_ns"
 echo "o1_after_p1_ns = $&o1_after_p1_ns"

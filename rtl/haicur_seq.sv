@@ -42,8 +42,9 @@ module haicur_seq (
     localparam logic [2:0] INPUT_PERIODS = 3'd5;
 
     // S/H1 stays diode-connected on BUS while idle, so BUS never floats and the first I1 starts
-    // from the sampling level
-    localparam logic [14:0] PARKED = 15'((1 << S1) | (1 << O1) | (1 << P2) | (1 << P3) | (1 << RD) | (1 << PK));
+    // from the sampling level. S/H3 samples its own bias with every output switch open, so its
+    // hold node enters S1 from that level and not from the operating point's
+    localparam logic [14:0] PARKED = 15'((1 << S1) | (1 << O1) | (1 << P2) | (1 << S3) | (1 << RD) | (1 << PK));
 
     logic [2:0]  phase, phase_next;
     logic [2:0]  dwell, dwell_next;
@@ -105,7 +106,7 @@ module haicur_seq (
                 steer_next[S1] = 1'b1;
                 steer_next[O1] = 1'b1;
                 steer_next[P2] = 1'b1;
-                steer_next[P3] = 1'b1;
+                steer_next[S3] = 1'b1;
                 steer_next[RD] = 1'b1;
                 steer_next[IN] = 1'b1;
             end
@@ -113,7 +114,7 @@ module haicur_seq (
                 steer_next[P1] = 1'b1;
                 steer_next[S2] = 1'b1;
                 steer_next[O2] = 1'b1;
-                steer_next[P3] = 1'b1;
+                steer_next[S3] = 1'b1;
                 steer_next[RD] = 1'b1;
                 steer_next[IN] = 1'b1;
             end

@@ -31,6 +31,15 @@ test cosim-code {} -body { expr {int([measure::figure $figures code])} } -result
 # gate switch of the sampling memory opens before the next one closes
 test cosim-gate-order {} -body { expr {[measure::figure $figures s3_after_s2_ns] > 0.2} } -result 1
 
+# at the end of I2 S/H3 is already sampling, so S/H2 must open before OX joins S/H3 to BUS
+test cosim-sum-order {} -body { expr {[measure::figure $figures ox_after_s2_ns] > 0.2} } -result 1
+
+# in reset S/H3 samples its own bias with its outputs open
+test cosim-reset-state {} -body {
+    list [expr {[measure::figure $figures s3_reset_v] > 0.9}] [expr {[measure::figure $figures p3_reset_v] < 0.9}] \
+        [expr {[measure::figure $figures ox_reset_v] < 0.9}]
+} -result {1 1 1}
+
 # steering closes before it opens
 test cosim-steering-order {} -body { expr {[measure::figure $figures o1_after_p1_ns] > 0.2} } -result 1
 
