@@ -5,6 +5,14 @@ ifeq ($(origin IIN),command line)
 TYP_ARGS = --iin '$(IIN)'
 endif
 
+# so are CORNER and NOISE for make model
+ifeq ($(origin CORNER),command line)
+MODEL_ARGS += --corner '$(CORNER)'
+endif
+ifeq ($(origin NOISE),command line)
+MODEL_ARGS += --noise '$(NOISE)'
+endif
+
 .PHONY: all rtl typ corners crossings noise test layout layout-build model logic datasheet clean
 
 all: rtl
@@ -39,7 +47,12 @@ layout-build:
 layout:
 	$(TCLSH) scripts/layout.tcl
 
-model logic datasheet:
+model:
+	$(TCLSH) scripts/model.tcl --check $(MODEL_ARGS)
+	$(MAKE) --no-print-directory rtl layout-build
+	$(TCLSH) scripts/model.tcl $(MODEL_ARGS)
+
+logic datasheet:
 	@$(TCLSH) scripts/notyet.tcl $@
 
 clean:
