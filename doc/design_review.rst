@@ -279,3 +279,154 @@ Findings of the review of the revised plan
      - Faults aim at the doubling bench. The CI time is measured on each
        landing.
      - .ci/run on a clean clone
+
+Findings of the review of the drawn core
+----------------------------------------
+
+The drawn core's netlists, extraction and benches were read after the corners
+and the layout had landed. S/H3's sampling phase was rerun on copies of the
+run folders with its nodes and device currents saved, its loops were measured
+by injection in the sampling state, and the held-current noise was recomputed
+with each device's contribution. Figures are from the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DC1
+     - At ff_hot and 0.5 uA the doubling figure is +35.1 nA. S3 closes while
+       S/H3's output still sits on PARKN at 0.80 V, the hold node drops
+       322 mV, the cascode loop rings with a 20 ns period and a tail is left
+       at 50 ns.
+     - high
+     - S/H3 samples its own bias in reset, IDLE, I1 and I2, so it never
+       closes onto PARKN. The faster cascode loop and the smaller step at
+       each Sj edge wait for S/H3's redesign.
+     - doubling at ff_hot, which now prints first_sum_na, S/H3's first sum
+       after idle (open, signoff/pending)
+   * - DC2
+     - S/H3's cascode loop has 40 to 48 degrees of phase margin while
+       sampling 1 uA, and the pmem_loop bench breaks the loop with a switch
+       whose widths are swapped against the cell.
+     - high
+     - The loop benches break each loop at the cell's own switch and run in
+       the sampling state too.
+     - open: pmem_loop_break in signoff/pending
+   * - DC3
+     - The settling figure at ss_cold and 0.5 uA is 8.7 nA against 1 nA,
+       because S/H3's switch is 18.7 kOhm with its hold node at mid-rail.
+     - high
+     - S/H3's inner switch about twice as wide, its dummies refitted.
+     - open: doubling_settling in signoff/pending
+   * - DC4
+     - rout_sh3 reads 80.5 MOhm at ss_cold, set by C_H/(gm Cc) of the
+       switch's own coupling.
+     - high
+     - A T-switch for S/H3 whose middle node is driven in hold, with S/H3's
+       first sample defined by its idle sampling (in place).
+     - open: rout_sh3 in signoff/pending
+   * - DC5
+     - The noise estimate left out the held memories' channel noise, which
+       the sampling memory samples. On the chain the input-referred noise is
+       about 47 nA rms at tt.
+     - high
+     - The estimate is made on the chain of memories, and the model gives the
+       share of conversions that read each code error with that noise.
+     - make noise and make model NOISE=... (outside CI, recorded in the
+       README)
+   * - DC6
+     - Devices sit at the edge of saturation: S/H3's M1 at ff_hot and
+       29 uA, its cascode at ss_cold, the nMOS memories' output-source
+       cascode at ff_hot in Sj.
+     - medium
+     - The operating windows are rechecked on the extracted core with 50 mV
+       of margin, printed by the benches that read them.
+     - open: saturation_margin in signoff/pending
+   * - DC7
+     - At the corner crossings doubling, rout, settling and one comparator
+       decision miss and were not mended.
+     - medium
+     - Rerun after S/H3's redesign, each miss mended or listed.
+     - open: crossings in signoff/pending
+   * - DC8
+     - make typ IIN=5.3e-6 was refused, though the number is plain SPICE.
+     - low
+     - An exponent is accepted in place of a unit prefix, and a bare number
+       without either is still refused.
+     - tests/measure.test (input-exponent cases)
+   * - DC9
+     - At ff_hot an input below 1 uA between the locked inputs converts one
+       code low (-1.44 LSB), because S/H3's first sample after idle starts
+       from the operating point's hold level.
+     - high
+     - S/H3 samples its own bias in reset, IDLE, I1 and I2, so S1 starts near
+       its level.
+     - codes and transfer rows at every corner; the adc bench at 0.61 uA at
+       tt and ff_hot, recorded in the design failures; the sweep of 24 inputs
+       is open (sweep in signoff/pending)
+
+Findings of the review of the plan revised after the drawn core
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RD1
+     - A gate switch closes one kit delay after its enable while the park
+       switch opens three after, so at every Aj, Bj, I1 and I2 edge the hold
+       node of S/H1 or S/H2 is tied for two delays to PARKP.
+     - high
+     - A gate switch closes only after its park switch has opened, without
+       shortening the sampling phase.
+     - open: isolation in signoff/pending
+   * - RD2
+     - With S/H3 sampling its own bias before S1, the doubling bench's only
+       S/H3 sample would start from that bias, never from BUS at the nMOS
+       sampling level as S2 to S8 do.
+     - high
+     - The doubling bench writes the opposite extreme first (I1, I2, S1 and
+       C1 from the reset state), writes the input into S/H1 and S/H2 while
+       S/H3 holds on CMP, then lets S/H3 drive BUS for one phase into the
+       column's park load, a replica of a sampling nMOS memory, before S2.
+       S3 so closes across the gap between the nMOS sampling level and S/H3's
+       hold level, as in S2 to S8. S/H3's first sum after idle is printed
+       beside the measured one.
+     - doubling and core_doubling (error_na, first_sum_na)
+   * - RD3
+     - In the fast frame the close-before-open overlap at the input edges
+       ties BUS and the column to PARKP for two kit delays, about 3 LSB.
+     - medium
+     - Steering toward PARKP breaks before it makes there, or the fast
+       frame's input phases are two periods long.
+     - open: codes_1msps in signoff/pending
+   * - RD4
+     - A T-switch whose middle node is parked at a fixed level leaves a
+       signal-dependent step in S/H3.
+     - medium
+     - The middle node follows S/H3's hold node in hold.
+     - open: rout_sh3 in signoff/pending
+   * - RD5
+     - The noise levers cannot reach 30 nA, because M1 is 65 % of S/H1's
+       variance and fixed by headroom.
+     - low
+     - About 40 nA is stated as this architecture's floor at Iref = 10 uA and
+       50 ns phases.
+     - make noise
+   * - RD6
+     - BUS floats for the whole of Cj at the level Sj left, and joins S/H1's
+       and S/H3's outputs at the Aj edge.
+     - low
+     - The benches show that the Aj edge settles, or BUS is parked in Cj.
+     - the transfer row; each memory's settling figure is open (isolation
+       in signoff/pending)

@@ -235,6 +235,48 @@ T-switch for S/H3 in the drawn core
    were made by hand on copies of the adc bench's run folder, with probes on
    S/H3's nodes, and with signoff sim for the doubling and rout rows.
 
+Doubling bench after the idle change
+   Once S/H3 samples its own bias in reset, IDLE, I1 and I2, the old
+   doubling bench's only S/H3 sample would have started from that bias with
+   S3 already closed, so it never closed S3 across the gap between BUS at an
+   nMOS sampling level and S/H3's hold level, as every Sj from S2 on does.
+   The bench now writes the opposite extreme first (I1, I2, S1, C1 from the
+   reset state), writes the input into S/H1 and S/H2 while S/H3 holds on
+   CMP, and lets S/H3 drive BUS for one phase into the column's park load
+   PARKC, a replica of a sampling nMOS memory, before the measured S2.
+   A first try took the converter's own A1 and B1 with the mirror, and
+   referred the figure to S/H3's output in C1 corrected by its hold
+   conductance. That conductance, read 35 to 48 ns after a 0.2 V output
+   step, is not the DC figure of the rout bench: it read -36 to +66 nS with
+   the bias nodes still recovering, and moved the doubling figure by up to
+   46 nA, so the reference is now the column current itself.
+   ``signoff sim signoff/haicur.toml doubling --corner tt,ss_cold,ff_hot``
+   on the extracted core, 50 ns phases, read in nA:
+
+   ======== ======= ======= ======= ======= =======
+   Corner   0.5 uA  2.5 uA  5 uA    7.5 uA  9.5 uA
+   ======== ======= ======= ======= ======= =======
+   tt       +6.8    +4.5    +0.1    -5.4    -11.6
+   ss_cold  -19.2   -10.4   -14.4   -15.0   -12.5
+   ff_hot   +21.5   +7.2    +1.3    -0.1    +0.8
+   ======== ======= ======= ======= ======= =======
+
+   The old bench had read at most 9.4, 14.9 and 35.1 nA. S/H3's first sum
+   after idle read -12.5 to -0.4 nA at tt, -16.7 to -4.6 at ss_cold and
+   -2.2 to +20.6 at ff_hot (the last at 1 uA). The same bench with S/H3
+   parked on PARKN in reset, I1 and I2 read -19.2 and -14.4 nA at ss_cold
+   and +21.3 and +1.1 nA at ff_hot, at 0.5 and 5 uA, within 0.2 nA of the
+   idle self-sampling, while its first sum read +11.8 and +15.5 nA at ff_hot
+   against -1.9 and +3.7. So the idle change mends S/H3's first sample and
+   leaves the later ones as they were. The doubling row still misses at
+   ff_hot and 0.5 uA, where the measured sample follows a phase in which
+   S/H3 held 19 uA on BUS. The settling figure at ss_cold (50 ns less
+   100 ns phases, the same command with passes=2) reads 14.0, 1.90, 1.94,
+   1.11 and 6.11 nA at the five inputs, against 8.73 nA at 0.5 uA on the
+   old bench: after 19 uA, S/H3's 18.7 kOhm switch leaves more of the step
+   at 50 ns. On signoff/core.toml the same deck read 21.8 nA at ff_hot and
+   -18.6 nA at ss_cold, at 0.5 uA.
+
 Longer cascode and amplifier in the nMOS memory
    Lengthening M2 and M3 to 1 um raised the intrinsic output resistance to
    401 MOhm but took the sampling phase margin to -17 degrees and the cascode

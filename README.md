@@ -6,7 +6,7 @@ The conversion is the cyclic algorithm
 
     I1 = Iin,   bj = 1 when 2 Ij >= Iref,   Ij+1 = 2 Ij - bj Iref
 
-so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). The gain of two needs no matched ratio. S/H1 and S/H2, two nMOS regulated-cascode current memories, store the same current one after the other, and the pMOS memory S/H3 takes their sum. Each memory holds its gate on a MIM capacitor through a transmission-gate switch with a dummy of about half its size that cancels its charge injection. The dummies' widths are tuned against the kit-cell drivers, which raise SB about 0.1 ns before S falls.
+so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). The gain of two needs no matched ratio. S/H1 and S/H2, two nMOS regulated-cascode current memories, store the same current one after the other, and the pMOS memory S/H3 takes their sum. In reset, in IDLE and in the input phases I1 and I2, S/H3 samples its own bias with its output switches open, so its first sum of each conversion starts from that level rather than from wherever the operating point left its hold node. Each memory holds its gate on a MIM capacitor through a transmission-gate switch with a dummy of about half its size that cancels its charge injection. The dummies' widths are tuned against the kit-cell drivers, which raise SB about 0.1 ns before S falls.
 
 ## Block diagram
 
@@ -33,6 +33,7 @@ so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). The gain of 
 | Drivers | cells/drivers.spice | kit cells from the sequencer's enables to true and complement switch drives |
 | Top | cells/haicur.spice | instances, nets and wire loads |
 | Sequencer | rtl/haicur_seq.sv | phase counter, bit register, serial and parallel output |
+| Model | model/haicur_model.sv, model/fit.tcl | timed real-number model around the sequencer, and its fit from the doubling, offset and mirror benches |
 | Core layout | layout/core.tcl | Magic script that draws the core into build/layout |
 
 ## Results
@@ -88,15 +89,43 @@ It misses at ff_hot and 0.5 uA, so the drawn core is not signed off. With 100 ns
 
 ### Noise estimate
 
-ngspice's devices are silent in transient, so held-current noise is an estimate from .noise, made by `make noise` on the tree of commit bbf0f26, on the schematic. Each memory samples at its top current (10 uA into S/H1, 20 uA into S/H3), and the noise frozen on its hold node is multiplied by its memory transistor's gm. Each cycle adds the noise of S/H1, S/H2 and S/H3 to twice the residue, so the input-referred variance is (2 n1^2 + n3^2) / 3.
+ngspice's devices are silent in transient, so held-current noise is an estimate from .noise. `make noise` runs benches/noise.sp on the schematic core at tt, ss_cold and ff_hot, because the deck's probes need the schematic's device names. The figures below were printed by `make noise` on 2026-12-25 on the tree of commit b820791.
 
-| Corner | S/H1 hold node (uV rms) | S/H1 (nA rms) | S/H3 hold node (uV rms) | S/H3 (nA rms) | input-referred (nA rms) |
+Each memory samples at its top current from what really drives it. S/H1 samples 10 uA from the column in I1, S/H3 samples 20 uA from S/H1 and S/H2 held in Sj, and S/H1 samples S/H3's 20 uA less the mirror's 10 uA in Aj with bj = 1. S/H2 repeats S/H1 in I2 and Bj. A held memory's gate is tied at the level it was written to through a noiseless resistor, so its channel and bias noise reaches BUS while its own hold node is quiet. A term is the noise on the sampling memory's hold node from 3 MHz to 100 GHz, multiplied by its memory transistor's gm once held. The band below 3 MHz, which a memory cancels between sampling and reading, holds 7 to 8 % of the variance from 1 kHz and is left out.
+
+Each cycle's error is halved in every later cycle when it is referred to the input, and in the first cycle S/H1 and S/H2 sample the column rather than S/H3. Over the eight cycles the input-referred variance is therefore 0.5 n_col^2 + 0.333 n_S^2 + 0.167 n_A^2, where n_col is S/H1 sampling the column, n_S is S/H3 sampling in Sj and n_A is S/H1 sampling in Aj.
+
+| Corner | column sampled (uV, nA rms) | S/H3 in Sj (uV, nA rms) | S/H1 in Aj (uV, nA rms) | input-referred (nA rms) | LSB |
 |---|---|---|---|---|---|
-| tt | 177 | 28.5 | 183 | 44.2 | 34.5 |
-| ss_cold | 141 | 25.3 | 152 | 43.1 | 32.3 |
-| ff_hot | 204 | 28.7 | 256 | 49.1 | 36.8 |
+| tt | 122, 19.6 | 252, 60.8 | 290, 46.7 | 42.3 | 1.08 |
+| ss_cold | 94.5, 16.9 | 219, 61.9 | 227, 40.6 | 41.2 | 1.05 |
+| ff_hot | 138, 19.5 | 335, 64.3 | 359, 50.6 | 44.7 | 1.14 |
 
-This estimate is about 0.9 LSB rms at the input, more than twice the earlier estimate of 15 nA, which took gm sqrt(kT/C_H) alone, because the sampled noise on each hold node is about 1.8 times sqrt(kT/C_H). Its consequences for the codes have not been worked out yet.
+At tt the largest shares of the input-referred variance are M1 of S/H1 and S/H2 (36 %), S/H3's drain bias sink xjb (11 %), S/H3's M1 (9.5 %), xjb of S/H1 and S/H2 (6.3 %) and S/H3's output sink cascode xjac (3.7 %). S/H3's regulating amplifier takes 6 % at tt and 19 % at ff_hot, and the Iref mirror 6 %. The comparator's own noise and the noise that S/H3 and the mirror add during Cj are not in these figures. If the input phases were counted like Aj, the figure would read 51.8, 48.7 and 55.5 nA.
+
+Decoupling VBP and VBN below about 1 MHz was estimated on copies of the netlist at tt (eight 30 x 30 um MIM capacitors from VBP to VDD and two more from VBN to VSS): the input-referred figure moves from 42.3 to 41.8 nA, because the bias generator itself is only 1.8 % of the variance. Most of the bias-source noise comes from the memories' own J transistors, which decoupling cannot filter, so the cells were left unchanged.
+
+### Model
+
+model/haicur_model.sv is a timed real-number model that runs the sequencer's own RTL. Each memory stores its input with a copy error a + b I, holds it with an output conductance g against the level of the phase that reads it, and settles with a time constant tau, so a sampling phase of length T leaves exp(-T/tau) of the previous value. Iref carries the mirror's error and the loss in the reference source's 100 MOhm, the column loses its BUS level over 200 MOhm, and the comparator decides 2 Ij + offset >= Iref. model/fit.tcl fits these at each corner from short runs of the doubling bench (0.5 and 9.5 uA, 50 ns phases only), the offset bench at its nominal sample and the mirror bench. The doubling bench sees the three copies in series, so one copy error is fitted and given to every memory. The model bench then converts a ramp of 16 points a code over every code, and every adc run's post script fits the model at its own corner and converts its own input (model_agree). The table was printed by `make model NOISE=tt:42.3,ss_cold:41.2,ff_hot:44.7` on 2026-12-25 on the tree of commit 29dcc2e, with the drawn core extracted.
+
+| Corner | DNL (LSB) | INL, end points (LSB) | missing codes | a (nA) | b (ppm) | g, nMOS (nS) | g, S/H3 (nS) | tau, nMOS (ns) | tau, S/H3 (ns) | offset (nA) | Iref (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.188 | 0.128 | 0 | -2.03 | -291 | 15.6 | 0.13 | 5.24 | 1.30 | 0.68 | 9.9893 |
+| ss_cold | 0.253 | 0.157 | 0 | -7.54 | +584 | 15.3 | 10.0 | 5.05 | 5.71 | -0.30 | 9.9891 |
+| ff_hot | 0.313 | 0.157 | 0 | -4.25 | -317 | 25.6 | -8.74 | 5.10 | 0.96 | 0.65 | 9.9891 |
+
+The conductances are read 30 to 48 ns after a 0.2 V step of the held output, the interval a phase gives, while the bias nodes still recover from the step, so they differ from the rout bench's figures and can read negative. tau is the mean of the two inputs, although it depends on the current (S/H1 reads 3.2 ns at 9.5 uA and 7.2 ns at 0.5 uA at tt).
+
+With the held-current noise estimate above added to each stored sample (seeded, 1000 conversions an input), the model gives these shares of conversions, an estimate like the noise itself:
+
+| Corner | sigma (nA) | ideal code | one code off | two codes off | three or more |
+|---|---|---|---|---|---|
+| tt | 42.3 | 0.33 to 0.37 | 0.44 to 0.48 | 0.15 to 0.18 | 0.02 to 0.03 |
+| ss_cold | 41.2 | 0.23 to 0.46 | 0.38 to 0.48 | 0.14 to 0.24 | 0.02 to 0.10 |
+| ff_hot | 44.7 | 0.27 to 0.35 | 0.40 to 0.48 | 0.17 to 0.21 | 0.03 to 0.05 |
+
+The ranges span the eight locked inputs; ss_cold is worst at 0.2 uA, where the model's systematic error is largest. So at about 1.1 LSB rms of held-current noise only about a third of conversions read the ideal code. Added to the quantisation noise of 0.29 LSB rms, 1.08 LSB rms gives about 1.12 LSB rms in all, an effective resolution of about 6 bits at tt until the noise is lowered.
 
 ## Set-up
 
@@ -112,8 +141,9 @@ The machine must have ngspice 45 with its XSPICE code models and d_cosim for Ica
 | `make corners` | every bench at every corner with the mismatch samples, tables in build/corners/spec |
 | `make crossings` | each block's shortest bench at the corner crossings (CORNERS=name,... picks some) |
 | `make noise` | the held-current noise estimate below |
+| `make model` | fits the model at tt, ss_cold and ff_hot and prints its ramp DNL, INL, missing codes and parameters (CORNER=name picks one, NOISE=tt:42.3,... adds the code spread under held-current noise) |
 
-`make model`, `make logic` and `make datasheet` stop with a message until their parts are built. `scripts/layout_plot.py` ($PYTHON_EXE, which has KLayout's module) makes doc/core_layout.png from the built GDS.
+`make logic` and `make datasheet` stop with a message until their parts are built. `scripts/layout_plot.py` ($PYTHON_EXE, which has KLayout's module) makes doc/core_layout.png from the built GDS.
 
 ## Sign-off
 
