@@ -502,3 +502,96 @@ Fast frame
    charges into the sampling memory. The stretch row stays missed. On the
    extracted core (``signoff run signoff/haicur.toml`` on the tree of
    commit bbf0f26) it reads 5 to 17 LSB.
+
+S/H3 sampling its own bias before S1
+   In reset, IDLE, I1 and I2 the sequencer now keeps S/H3 sampling its own
+   bias (S3 closed, OX, OC and P3 open) instead of parking it on PARKN, so
+   the first S1 of a conversion starts from S/H3's sampling level and not
+   from the 0.91 V hold level of the operating point, which had made an
+   input near 0.6 uA read one code low at ff_hot, with a transfer figure of
+   -1.44 LSB (Haicur design review, DC9). The enables that are high in reset
+   are now S1, O1, P2, S3, RD and PK, so in the adc and switch_order
+   testbenches en6 passes through a kit inverter and en9 through a buffer.
+
+   ``signoff sim signoff/haicur.toml switch_order --corner
+   tt,ss_cold,ff_hot`` on the tree of commit 27ea6e1 read the code 178 at
+   every corner and these edges, in ns:
+
+   ================================================  =====  =======  ======
+   Edge                                              tt     ss_cold  ff_hot
+   ================================================  =====  =======  ======
+   gate_order, S3 closes after S2 opens (B1 to S2)   0.37   0.58     0.27
+   steer_order, O1 opens after P1 closes (I1 to I2)  0.69   1.19     0.53
+   OX closes after S2 opens (I2 to S1)               0.34   0.53     0.25
+   ================================================  =====  =======  ======
+
+   The measured edges are still the intended ones, because S3 falls in C1
+   and rises again at the B1 to S2 edge. gate_order was 0.39, 0.62 and 0.28
+   ns before. The inverter on en6 closes S3 24 ps earlier than the buffer
+   did (0.390 ns with the previous sequencer and testbench at tt, a copy of
+   the run folder). At the end of I2 S/H3 is already sampling when OX joins
+   it to BUS, so S2 must open first there. The bench now prints that edge
+   and the reset levels of S3, P3 and OX, and the co-simulation test checks
+   both.
+
+   ``signoff sim signoff/haicur.toml adc --corner tt,ss_cold,ff_hot --at
+   iin=0.2u,1.3u,2.9u,4.98u,5.02u,6.7u,8.1u,9.8u --at fs=500e3 -j 4`` on the
+   same tree, with the drawn core from its extraction, read these codes and
+   transfer figures (LSB). The figures before the change are those of the
+   Results section of the Haicur readme (commit bbf0f26).
+
+   ================  =====  =====  =====  =====  =====  =====  =====  =====
+   Iin (uA)          0.2    1.3    2.9    4.98   5.02   6.7    8.1    9.8
+   ================  =====  =====  =====  =====  =====  =====  =====  =====
+   ideal             5      33     74     127    128    171    207    250
+   tt code           4      33     74     127    128    171    207    250
+   tt transfer       -0.38  -0.18  -0.06  -0.15  +0.02  +0.09  +0.09  +0.02
+   tt before         -0.42  -0.07  +0.02  -0.08  +0.09  +0.14  +0.14  +0.04
+   ss_cold code      4      33     74     127    128    171    207    250
+   ss_cold transfer  -0.15  -0.22  -0.22  -0.24  -0.12  -0.20  -0.22  -0.30
+   ss_cold before    -0.26  -0.29  -0.24  -0.24  -0.12  -0.21  -0.23  -0.31
+   ff_hot code       5      33     74     128    129    171    207    251
+   ff_hot transfer   +0.18  +0.04  +0.03  +0.70  +0.63  +0.28  +0.37  +0.37
+   ff_hot before     +0.10  -0.41  +0.20  +0.91  +0.85  +0.52  +0.66  +0.51
+   ================  =====  =====  =====  =====  =====  =====  =====  =====
+
+   Four codes moved, each to the ideal one: 1.3 uA at ss_cold and at ff_hot
+   (32 to 33), and 6.7 and 8.1 uA at ff_hot (172 to 171 and 208 to 207).
+   Every other code is unchanged. The codes rows still read at worst 1 LSB
+   at every corner. The transfer row now holds within 0.5 LSB at tt and
+   ss_cold, and at ff_hot misses only at 4.98 and 5.02 uA (+0.70 and +0.63
+   LSB), where the codes still read one high, as 9.8 uA does. At tt the
+   figures from 1.3 uA up moved by -0.02 to -0.11 LSB.
+
+   At 0.61 uA, which the readme's table does not hold, the same command with
+   ``--at iin=0.61u`` read code 15 (ideal 15) at tt with -0.30 LSB and at
+   ff_hot with +0.02 LSB. Power at 5 uA and tt fell from 281 to 239.7 uW
+   (``--corner tt --at iin=5u --at fs=500e3``). S/H3, which held the
+   operating point's level, had driven about 90 uA into PARKN in idle and in
+   I1 and I2. A copy of that run folder with the previous sequencer read
+   227.7 uA from VDD over I1 and I2 against 137.7 uA now, and 132.0 against
+   131.6 uA over the cycles. Over the eight inputs power reads 241 to 265 uW
+   at tt, 187 to 208 uW at ss_cold and 295 to 320 uW at ff_hot.
+
+   The fast frame at tt (``--corner tt`` with the eight inputs and ``--at
+   fs=1e6``) read 22, 49, 87, 138, 139, 179, 214 and 255, 5 to 17 LSB high
+   as before, so codes_1msps stays missed. These rows were not run: the fast
+   frame at ss_cold and ff_hot, 0.61 uA at ss_cold and the transfer sweep
+   over 24 inputs. The doubling bench with the new sequence is in the entry
+   "Doubling bench after the idle change", and the rout bench sets its own
+   states, which the sequencer does not reach. The post script also printed
+   model figures, which this entry does not judge.
+
+   The adc testbench was made cheaper for these runs. The XSPICE bridges and
+   the co-simulated sequencer make ngspice cut trtol from 7 to 1 for the
+   whole circuit, and a run at tt and 5.02 uA took 19,006 time points (4,365
+   rejected) and 65,435 iterations. The bench now sets ``xtrtol`` back to 7
+   and uses KLU, and the same run takes 10,932 points (1,968 rejected) and
+   42,924 iterations. Copies of the two run folders, run side by side on the
+   same loaded machine, took 407 and 207 s of user time. At tt the codes at
+   0.2, 5.02 and 9.8 uA are unchanged, the transfer figures moved by +0.009,
+   +0.002 and +0.004 LSB and power by at most 0.05 uW. A 1 ns maximum step
+   moved the 5.02 uA figure by a further -0.023 LSB, and a 2 ns step with
+   trtol at 1 by -0.08 LSB, so the step stays at 0.5 ns. Cutting the two
+   idle periods saved only 2.6 % of the time points, and they were kept. The
+   24 runs of the table took 5,652 s of user time in all.

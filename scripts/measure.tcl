@@ -26,10 +26,11 @@ proc measure::input_current {text} {
     return $amps
 }
 
-# ideal code floor(256 Iin / Iref), clamped to the 8-bit range
+# ideal code floor(256 Iin / Iref), clamped to the 8-bit range. The ratio is nudged by 1e-9 LSB
+# before the floor, because 256 x 5e-6 / 1e-5 comes out just below 128 in binary
 proc measure::ideal_code {iin iref} {
     if {$iref <= 0} { error "reference current must be positive, got $iref" }
-    set code [expr {int(floor(256.0 * $iin / $iref))}]
+    set code [expr {int(floor(256.0 * $iin / $iref + 1e-9))}]
     set clamped [expr {$code > 255 ? 255 : ($code < 0 ? 0 : $code)}]
     return [list $clamped [expr {$clamped != $code}]]
 }

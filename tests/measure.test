@@ -26,6 +26,8 @@ test input-two-points {} -body { measure::input_current 5.3.1u } -returnCodes er
 test ideal-mid {} -body { measure::ideal_code 5.3e-6 1e-5 } -result {135 0}
 test ideal-edge-below {} -body { measure::ideal_code 4.98e-6 1e-5 } -result {127 0}
 test ideal-edge-above {} -body { measure::ideal_code 5.02e-6 1e-5 } -result {128 0}
+test ideal-on-edge {} -body { measure::ideal_code 5e-6 1e-5 } -result {128 0}
+test ideal-below-edge {} -body { measure::ideal_code 4.9999e-6 1e-5 } -result {127 0}
 test ideal-swapped {} -body { measure::ideal_code 1e-5 5.3e-6 } -result {255 1}
 test ideal-clamp {} -body { measure::ideal_code 1.2e-5 1e-5 } -result {255 1}
 test ideal-bad-reference {} -body { measure::ideal_code 5e-6 0 } -returnCodes error -match glob -result {*positive*}

@@ -38,16 +38,16 @@ so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). The gain of 
 
 ## Results
 
-Every figure in the first two tables was printed by `signoff run signoff/haicur.toml -j 6` on 2026-12-24 on the tree of commit bbf0f26. The adc, doubling and rout benches simulate the drawn core from its Magic extraction; every other block (comparator, mirror, bias, park, drivers and the memory loop benches) is simulated from its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Open rows are listed with their reasons in signoff/pending.
+Every figure in the first two tables was printed by `signoff run signoff/haicur.toml` in `make test`, run by `.ci/run` on a clean clone on 2026-12-25 on the tree of commit 6dad2a7. The adc, doubling and rout benches simulate the drawn core from its Magic extraction, and so does the model's fit; every other block (comparator, mirror, bias, park, drivers and the memory loop benches) is simulated from its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Open rows are listed with their reasons in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | codes_typical, codes: worst code error on the eight inputs | at most 1 LSB | 1 | 1 | 1 | extracted core | met |
-| transfer: input-referred error from the last residue | within 0.5 LSB | -0.42 to +0.14 | -0.31 to -0.12 | -0.41 to +0.91 | extracted core | missed at ff_hot |
+| transfer: input-referred error from the last residue | within 0.5 LSB | -0.38 to +0.09 | -0.30 to -0.12 | +0.03 to +0.70 | extracted core | missed at ff_hot |
 | codes_1msps (stretch): worst code error at 1 MS/s | at most 1 LSB | 17 | | | extracted core | missed |
-| power at 5 uA | at most 350 uW | 281 | | | extracted core | met |
-| doubling: worst error over five inputs | at most 20 nA | 9.4 | 14.9 | 35.1 | extracted core | missed at ff_hot |
-| doubling_settling: 50 ns less 100 ns phases | at most 1 nA | | 8.73 | | extracted core | missed |
+| power at 5 uA | at most 350 uW | 239.7 | | | extracted core | met |
+| doubling: worst error over five inputs | at most 20 nA | 11.6 | 19.2 | 21.5 | extracted core | missed at ff_hot |
+| doubling_settling: 50 ns less 100 ns phases | at most 1 nA | | 14.0 | | extracted core | missed |
 | rout_sh1, rout_sh2 | at least 100 MOhm | 146 | 112 | 139 | extracted core | met |
 | rout_sh3 | at least 100 MOhm | 104.7 | 80.5 | 93.5 | extracted core | missed |
 | offset, 3-sigma bounds of 30 samples | within 20 nA | -11.0, +9.6 | -9.4, +10.3 | -12.6, +10.2 | schematic | met |
@@ -55,37 +55,38 @@ Every figure in the first two tables was printed by `signoff run signoff/haicur.
 | nmem_sample_pm, nmem_rgc_pm | at least 45 deg | 77.6, 52.1 | 66.5, 53.4 | 76.4, 51.9 | schematic | met |
 | pmem_sample_pm, pmem_rgc_pm | at least 45 deg | 65.3, 45.9 | 54.0, 45.4 | 64.5, 52.1 | schematic | met |
 | tia_pm | at least 45 deg | 66.5 | 58.4 | 76.8 | schematic | met |
-| gate_order, steer_order | at least 0.1 ns | 0.39, 0.69 | 0.62, 1.19 | 0.28, 0.53 | schematic | met |
+| gate_order, steer_order | at least 0.1 ns | 0.37, 0.69 | 0.58, 1.19 | 0.27, 0.53 | schematic | met |
 | cmp_recovery: wrong decisions | 0 | 0 | 0 | 0 | schematic | met |
-| model, sequencer bench, reset test, flow | | | | | | not built |
+| model_dnl: ramp DNL | at most 0.75 LSB | 0.19 | 0.25 | 0.31 | model, fitted on the extracted core | met |
+| model_missing: missing codes in the ramp | 0 | 0 | 0 | 0 | model | met |
+| model_inl (stretch): ramp INL, end points | at most 1 LSB | 0.13 | 0.16 | 0.16 | model | met |
+| model_agree: model code against transistor code on the eight inputs | at most 1 LSB | 1 | 1 | 1 | model and extracted core | met |
+| sequencer bench, reset test, flow | | | | | | not built |
 
-The transfer figure is code + (2 I8 - b8 Iref) / Iref - 256 Iin / Iref, read from the currents of the comparator's feedback devices and of the mirror's RC switch late in C8. It shows the systematic error below one code, reference source included. Codes and transfer figures from the same run, at 500 kS/s:
+Both planted circuit faults were caught in the same run: the swapped S/H1 gate drive by rout_sh1, and the full-size nMOS dummy by model_dnl (3.2 to 5.6 LSB, with 6 to 19 missing codes, when it was tried by hand with `signoff sim` on a patched copy).
+
+The transfer figure is code + (2 I8 - b8 Iref) / Iref - 256 Iin / Iref, read from the currents of the comparator's feedback devices and of the mirror's RC switch late in C8. It shows the systematic error below one code, reference source included. Codes and transfer figures from the same run, at 500 kS/s, with the model's code and transfer figure from the post script of each run:
 
 | Iin (uA) | 0.2 | 1.3 | 2.9 | 4.98 | 5.02 | 6.7 | 8.1 | 9.8 |
 |---|---|---|---|---|---|---|---|---|
 | ideal | 5 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
 | tt code | 4 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
-| tt transfer (LSB) | -0.42 | -0.07 | +0.02 | -0.08 | +0.09 | +0.14 | +0.14 | +0.04 |
-| ss_cold code | 4 | 32 | 74 | 127 | 128 | 171 | 207 | 250 |
-| ss_cold transfer (LSB) | -0.26 | -0.29 | -0.24 | -0.24 | -0.12 | -0.21 | -0.23 | -0.31 |
-| ff_hot code | 5 | 32 | 74 | 128 | 129 | 172 | 208 | 251 |
-| ff_hot transfer (LSB) | +0.10 | -0.41 | +0.20 | +0.91 | +0.85 | +0.52 | +0.66 | +0.51 |
+| tt transfer (LSB) | -0.38 | -0.18 | -0.06 | -0.15 | +0.02 | +0.09 | +0.09 | +0.02 |
+| tt model transfer (LSB) | +0.07 | +0.04 | +0.01 | -0.10 | +0.12 | +0.03 | +0.02 | -0.05 |
+| ss_cold code | 4 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
+| ss_cold transfer (LSB) | -0.15 | -0.22 | -0.22 | -0.24 | -0.12 | -0.20 | -0.22 | -0.30 |
+| ss_cold model transfer (LSB) | -0.64 | -0.56 | -0.47 | -0.29 | -0.43 | -0.29 | -0.21 | -0.08 |
+| ff_hot code | 5 | 33 | 74 | 128 | 129 | 171 | 207 | 251 |
+| ff_hot transfer (LSB) | +0.18 | +0.04 | +0.03 | +0.70 | +0.63 | +0.28 | +0.37 | +0.37 |
+| ff_hot model transfer (LSB) | +0.44 | +0.40 | +0.36 | +0.22 | +0.47 | +0.35 | +0.34 | +0.25 |
 
-At ff_hot the codes from 4.98 uA up read one high. The doubling bench shows the cause: with 50 ns phases S/H3 on the drawn core has not finished sampling, and its figure at ff_hot is 23 to 43 nA above the one with 100 ns phases. BUS is 0.71 V at the end of idle at tt, where S/H1 holds it in the reset state.
+At ff_hot the codes at 4.98, 5.02 and 9.8 uA read one high, and the model reads 127 and 128 where the transistors read 128 and 129 at the two mid-scale inputs. The doubling bench shows the cause: S/H3's measured sum, which follows a phase in which S/H3 held the opposite extreme on BUS, is 21.5 nA off at ff_hot and 0.5 uA. The model takes one copy error for the whole chain from two inputs, so it misses the transistors by up to 0.49 LSB of transfer figure at ss_cold, 0.2 uA, and by 0.48 at ff_hot, 4.98 uA. Power reads 241 to 265 uW over the eight inputs at tt. BUS is 0.71 V at the end of idle at tt, where S/H1 holds it in the reset state.
 
 ### Drawn core
 
 ![memory core](doc/core_layout.png)
 
-The core is 152.7 x 36.6 um (5,690 um2 in signoff's figure), drawn by layout/core.tcl. Each bias net runs between two VSS tracks. `signoff run signoff/core.toml -j 6` on the tree of commit bbf0f26 passes DRC (KLayout's deck and Magic's full rules), LVS and extraction. On the extracted netlist core_doubling reads, in nA:
-
-| Iin (uA) | 0.5 | 2.5 | 5 | 7.5 | 9.5 |
-|---|---|---|---|---|---|
-| tt | +1.1 | +6.2 | +2.0 | -3.4 | -9.8 |
-| ss_cold | -13.1 | -9.9 | -14.4 | -14.7 | -11.6 |
-| ff_hot | +35.0 | +15.8 | +8.8 | +8.3 | +9.4 |
-
-It misses at ff_hot and 0.5 uA, so the drawn core is not signed off. With 100 ns phases the same point reads -8.3 nA.
+The core is 152.7 x 36.6 um (5,690 um2 in signoff's figure), drawn by layout/core.tcl. Each bias net runs between two VSS tracks. `signoff run signoff/core.toml` in the same clean-clone run on the tree of commit 6dad2a7 passes DRC (KLayout's deck and Magic's full rules), LVS and extraction, and the planted layout slip is caught. On the extracted netlist, with the doubling bench that starts from the reset state, core_doubling reads 0.11 to 21.8 nA over the fifteen points, and misses only at ff_hot and 0.5 uA (21.8 nA), so the drawn core is not signed off.
 
 ### Noise estimate
 
