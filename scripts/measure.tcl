@@ -35,12 +35,18 @@ proc measure::ideal_code {iin iref} {
     return [list $clamped [expr {$clamped != $code}]]
 }
 
-# 'name = number' lines of a simulator log; any such line with a value that is no number fails
-proc measure::figures {path} {
-    if {![file readable $path]} { error "no log at $path" }
+# whole text of a file that must be there, named by what it is in the error
+proc measure::text {path what} {
+    if {![file readable $path]} { error "no $what at $path" }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# 'name = number' lines of a simulator log; any such line with a value that is no number fails
+proc measure::figures {path} {
+    set text [text $path log]
 
     set result [dict create]
     foreach line [split $text \n] {

@@ -47,10 +47,7 @@ proc noise::input_referred {terms} {
 # per-device rms of a file that 'print all' wrote from ngspice's integrated noise plot. a device's own
 # line is the one whose name, with a component after a dot or underscore, also appears
 proc noise::contributions {path} {
-    if {![file readable $path]} { error "no noise listing at $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [measure::text $path "noise listing"]
 
     set values [dict create]
     foreach line [split $text \n] {
