@@ -47,7 +47,8 @@ Findings of the first review
        pfet_01v8_lvt, with Ron times C_H at most 1 ns at ss_cold.
      - doubling at ss_cold, which prints each gate switch's on-resistance
        in the first cut, and now the doubling_settling row at ss_cold
-       (open: 1.77 nA, listed in signoff/pending)
+       (open: 14.0 nA at 0.5 uA on the doubling bench that starts from
+       the reset state, listed in signoff/pending)
    * - DR4
      - With M1's drain at 0.45 to 0.55 V the cascode has too little headroom
        at a 0.6 V output, so output resistance collapses at the window's
@@ -276,7 +277,8 @@ Findings of the review of the revised plan
    * - RP5
      - The CI estimate left out the model fit, the faults and the layout.
      - medium
-     - Faults aim at the doubling bench. The CI time is measured on each
+     - Faults aim at short benches (rout_sh1, and the model bench for the
+       model fault). The CI time is measured on each
        landing.
      - .ci/run on a clean clone
 

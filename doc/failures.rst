@@ -273,9 +273,30 @@ Doubling bench after the idle change
    S/H3 held 19 uA on BUS. The settling figure at ss_cold (50 ns less
    100 ns phases, the same command with passes=2) reads 14.0, 1.90, 1.94,
    1.11 and 6.11 nA at the five inputs, against 8.73 nA at 0.5 uA on the
-   old bench: after 19 uA, S/H3's 18.7 kOhm switch leaves more of the step
-   at 50 ns. On signoff/core.toml the same deck read 21.8 nA at ff_hot and
-   -18.6 nA at ss_cold, at 0.5 uA.
+   old bench. The causes given here (the 19 uA S/H3 held before the
+   measured sample, and its 18.7 kOhm switch at ss_cold, DC3) were not
+   traced from waveforms or a loop measured in the failing state in this
+   work; that tracing belongs to S/H3's redesign. On signoff/core.toml the
+   same deck read 21.8 nA at ff_hot and -18.6 nA at ss_cold, at 0.5 uA.
+
+   Two bench slips came with the new deck. A first hold step lifted the
+   core's park node by 0.3 V, which put the nMOS output source in triode at
+   tt and ff_hot (g12_ns read 2,142 nS at ff_hot), so the step is now
+   0.2 V down. The passes=2 runs took over the bench's 5 minutes on the
+   loaded machine and gave no figure, so the doubling bench now has 15.
+
+Testbench CPU
+   A clean-clone CI run took 277 CPU-minutes, against about 200 before the
+   model. These trials to save time were made and rejected, each on copies
+   of run folders at tt: the doubling deck's maximum step at 0.25 and 0.5 ns
+   (61 and 52 s against 78 s of user time for one 50 ns pass) moved
+   signed_na by -0.27 and -0.43 nA, so the rows keep 0.1 ns and only the
+   model's fit uses 0.5 ns. The offset bench at a 1 ns maximum step or
+   with 50 ns stair steps moved the one mismatch sample that was also rerun
+   unchanged on its copy by 1 nA (-4.67 to -3.67 nA), and copies of run
+   folders did not reproduce signoff's own mismatch draws, so no clean
+   comparison was had and the bench was left as it is. The adc bench's saving (xtrtol and KLU) is in the entry
+   on S/H3 sampling its own bias.
 
 Longer cascode and amplifier in the nMOS memory
    Lengthening M2 and M3 to 1 um raised the intrinsic output resistance to
