@@ -52,7 +52,10 @@ model:
 	$(MAKE) --no-print-directory rtl layout-build
 	$(TCLSH) scripts/model.tcl $(MODEL_ARGS)
 
-logic datasheet:
+logic:
+	$(TCLSH) scripts/logic.tcl
+
+datasheet:
 	@$(TCLSH) scripts/notyet.tcl $@
 
 clean:

@@ -1,6 +1,11 @@
 `timescale 1ns / 1ps
 
-module haicur_model;
+module haicur_analog (
+    input  logic [15:0] en,
+    input  logic [63:0] column,
+    output logic        cmp,
+    output logic [63:0] residue
+);
 
     // enable bits, numbered as in the sequencer
     localparam int S1 = 0;
@@ -15,8 +20,6 @@ module haicur_model;
     localparam int IN = 13;
     localparam int STROBE = 15;
 
-    localparam int MAX_INPUTS = 65536;
-
     function real setting(input string name, input real fallback);
         real value;
         if ($value$plusargs({name, "=%f"}, value))
@@ -29,7 +32,6 @@ module haicur_model;
     real g_n, g_p, tau_n, tau_p;
     real offset, iref, cmp_v, column_r;
     real bus_n_v, bus_n_slope, bus_s_v, bus_s_slope;
-    real period;
     integer seed;
 
     // memory state: 1 and 2 are S/H1 and S/H2 (nmos), 3 is S/H3 (pmos)
@@ -43,29 +45,8 @@ module haicur_model;
     real gate [1:3];
     real target [1:3];
 
-    // converter
-    logic        clk, rst_n, run, fast, cmp;
-    logic [15:0] en;
-    logic        dout, dvalid, eoc;
-    logic [7:0]  code;
-
-    haicur_seq sequencer (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .run    (run),
-        .fast   (fast),
-        .cmp    (cmp),
-        .en     (en),
-        .dout   (dout),
-        .dvalid (dvalid),
-        .code   (code),
-        .eoc    (eoc)
-    );
-
-    // inputs, one conversion each
-    real    inputs [0:MAX_INPUTS-1];
-    integer count, started, done;
-    real    iin, residue;
+    // column current, taken as IN closes
+    real iin;
 
     // Icarus spends about 5 us on each function call, so the block below is written out in full.
     // nmos memories sample on BUS at bus_n_v + bus_n_slope I and S/H3 at bus_s_v + bus_s_slope I,
@@ -102,11 +83,8 @@ module haicur_model;
             end
 
             // next column input
-            if (en[IN] && !previous[IN]) begin
-                if (started < count)
-                    iin = inputs[started];
-                started++;
-            end
+            if (en[IN] && !previous[IN])
+                iin = $bitstoreal(column);
 
             // S/H3 takes what S/H1 and S/H2 drive onto BUS, or its own bias when OX is open
             held_sum = 0.0;
@@ -140,27 +118,16 @@ module haicur_model;
             into_cmp = held[3] + g[3] * (level[3] - cmp_v);
             reference = en[RC] ? iref : 0.0;
             cmp = into_cmp + offset >= reference;
-            residue = into_cmp - (cmp ? reference : 0.0);
+            residue = $realtobits(into_cmp - (cmp ? reference : 0.0));
         end
 
         previous = en;
         sampled = sampling;
     end
 
-    // one line a conversion, read half a period after eoc rises
-    always @(negedge clk)
-        if (eoc) begin
-            $display("conversion %0d %.9e %0d %.9e", done, inputs[done], code, residue);
-            done++;
-            if (done >= count)
-                $finish;
-        end
-
-    // settings and inputs
+    // settings
     initial begin : setup
-        string path;
-        integer handle, m;
-        real value;
+        integer m;
 
         copy_a_n = setting("copy_a_n", 0.0);
         copy_b_n = setting("copy_b_n", 0.0);
@@ -182,8 +149,6 @@ module haicur_model;
         sigma[2] = setting("sigma_2", 0.0);
         sigma[3] = setting("sigma_3", 0.0);
         seed = $rtoi(setting("seed", 1.0));
-        fast = setting("fast", 0.0) != 0.0;
-        period = fast ? 31.25 : 50.0;
 
         for (m = 1; m <= 3; m++) begin
             copy_a[m] = m == 3 ? copy_a_p : copy_a_n;
@@ -195,6 +160,82 @@ module haicur_model;
             target[m] = 0.0;
             level[m] = m == 3 ? bus_s_v : bus_n_v;
         end
+
+        iin = 0.0;
+        residue = $realtobits(0.0);
+        previous = '0;
+        sampled = '0;
+        last_change = 0;
+        cmp = 1'b0;
+    end
+
+endmodule
+
+module haicur_model;
+
+    localparam int IN = 13;
+    localparam int MAX_INPUTS = 65536;
+
+    real period;
+
+    // converter
+    logic        clk, rst_n, run, fast, cmp;
+    logic [15:0] en;
+    logic        dout, dvalid, eoc;
+    logic [7:0]  code;
+    logic [63:0] column, residue;
+
+    haicur_seq sequencer (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .run    (run),
+        .fast   (fast),
+        .cmp    (cmp),
+        .en     (en),
+        .dout   (dout),
+        .dvalid (dvalid),
+        .code   (code),
+        .eoc    (eoc)
+    );
+
+    haicur_analog analog (
+        .en      (en),
+        .column  (column),
+        .cmp     (cmp),
+        .residue (residue)
+    );
+
+    // inputs, one conversion each
+    real    inputs [0:MAX_INPUTS-1];
+    integer count, started, done;
+
+    // the next input goes on the column through a nonblocking assignment, so the analog block,
+    // woken by the same IN edge, has already taken this one. The last input stays after the list ends
+    always @(posedge en[IN]) begin
+        started++;
+        if (started < count)
+            column <= $realtobits(inputs[started]);
+    end
+
+    // one line a conversion, read half a period after eoc rises
+    always @(negedge clk)
+        if (eoc) begin
+            $display("conversion %0d %.9e %0d %.9e", done, inputs[done], code, $bitstoreal(residue));
+            done++;
+            if (done >= count)
+                $finish;
+        end
+
+    // inputs and stimulus
+    initial begin : setup
+        string path;
+        integer handle;
+        real value, flag;
+
+        if (!$value$plusargs("fast=%f", flag))
+            flag = 0.0;
+        fast = flag != 0.0;
+        period = fast ? 31.25 : 50.0;
 
         if (!$value$plusargs("inputs=%s", path)) begin
             $display("error: no +inputs=FILE given");
@@ -218,12 +259,7 @@ module haicur_model;
 
         started = 0;
         done = 0;
-        iin = 0.0;
-        residue = 0.0;
-        previous = '0;
-        sampled = '0;
-        last_change = 0;
-        cmp = 1'b0;
+        column = $realtobits(inputs[0]);
 
         // reset, two idle periods, then continuous conversion, as in the adc bench
         run = 1'b0;
