@@ -56,7 +56,7 @@ logic:
 	$(TCLSH) scripts/logic.tcl
 
 datasheet:
-	@$(TCLSH) scripts/notyet.tcl $@
+	$(TCLSH) scripts/datasheet.tcl $(if $(FROM),--from '$(FROM)')
 
 clean:
 	rm -rf build

@@ -93,7 +93,7 @@ xqload q VSS VSS VDD VDD q_load sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save i(vvdd) v(xadc.BUS) v(xadc.CMP) code7 code6 code5 code4 code3 code2 code1 code0 eoc
+save i(vvdd) v(xadc.BUS) v(xadc.CMP) v(xadc.xcore.xsh1_hold) v(xadc.xcore.xsh2_hold) v(xadc.xcore.xsh3_hold) code7 code6 code5 code4 code3 code2 code1 code0 eoc
 let start = (1 + idle_periods + settle_frames * frame_periods) * period
 let stop = start + (frame_periods + 0.6) * period
 * the XSPICE devices would cut trtol to 1 for the whole circuit and nearly double the time steps,
@@ -101,6 +101,11 @@ let stop = start + (frame_periods + 0.6) * period
 * by 0.02 LSB, so the step stays at 0.5 ns
 set xtrtol=7
 tran 0.5n $&stop
+
+* waveforms of the measured frame for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wave.data v(xadc.BUS) v(xadc.CMP) v(xadc.xcore.xsh1_hold) v(xadc.xcore.xsh2_hold) v(xadc.xcore.xsh3_hold)
 
 * bus at the end of idle
 let idle_time = (idle_periods + 0.9) * period

@@ -19,7 +19,8 @@ if {[catch {
     set params [model::fit_corner [file join $work fit] $corner $env(SIGNOFF_VDD) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
     model::write_params [file join $work model.params] $params
     set vvp [model::build [file join $work model]]
-    set linearity [model::linearity [model::ramp $vvp $params 16]]
+    set linearity [model::linearity [model::ramp $vvp $params 16] 1]
+    model::write_linearity [file join $work linearity.data] $linearity
 } message]} { fail $message }
 
 # ramp of 16 points a code, INL against the line through the end points

@@ -75,8 +75,10 @@ proc model::ramp {vvp params {points 16}} {
 # largest |DNL| over codes 1 to 254 and largest |INL| over the code edges, in LSB, against the line
 # through the ramp's first and last code edges (end points), and the codes 1 to 254 never hit. The codes
 # come from an even ramp in rising order; where the ramp never reaches code 0 or 255, its lowest and
-# highest codes stand in as the ends, and the codes beyond them count as missing
-proc model::linearity {codes} {
+# highest codes stand in as the ends, and the codes beyond them count as missing. With lists set, the
+# result also holds code_hits, code_dnl and code_inl, 256 entries each, signed, and empty where the
+# worst figure does not look (DNL outside codes 1 to 254 and the ends, INL beyond the end points)
+proc model::linearity {codes {lists 0}} {
     for {set code 0} {$code < 256} {incr code} { set hits($code) 0 }
     foreach code $codes {
         if {![string is integer -strict $code] || $code < 0 || $code > 255} { error "ramp code '$code' is not an 8-bit code" }
@@ -101,15 +103,47 @@ proc model::linearity {codes} {
     set first [expr {$lowest + 1}]
     set lsb [expr {double($edges($highest) - $edges($first)) / ($highest - $first)}]
 
+    set code_dnl [lrepeat 256 {}]
+    set code_inl [lrepeat 256 {}]
     set dnl 0.0
     for {set code [expr {max(1, $first)}]} {$code <= min(254, $highest - 1)} {incr code} {
-        set dnl [expr {max($dnl, abs($hits($code) / $lsb - 1))}]
+        lset code_dnl $code [expr {$hits($code) / $lsb - 1}]
+        set dnl [expr {max($dnl, abs([lindex $code_dnl $code]))}]
     }
     set inl 0.0
     for {set code $first} {$code <= $highest} {incr code} {
-        set inl [expr {max($inl, abs(($edges($code) - $edges($first)) / $lsb - ($code - $first)))}]
+        lset code_inl $code [expr {($edges($code) - $edges($first)) / $lsb - ($code - $first)}]
+        set inl [expr {max($inl, abs([lindex $code_inl $code]))}]
     }
-    return [dict create dnl_lsb $dnl inl_lsb $inl missing_codes $missing]
+    set result [dict create dnl_lsb $dnl inl_lsb $inl missing_codes $missing]
+    if {$lists} {
+        set code_hits {}
+        for {set code 0} {$code < 256} {incr code} { lappend code_hits $hits($code) }
+        dict set result code_hits $code_hits
+        dict set result code_dnl $code_dnl
+        dict set result code_inl $code_inl
+    }
+    return $result
+}
+
+# one line a code: code, DNL and INL in LSB, hits; a dash where the worst figures do not look
+proc model::write_linearity {path linearity} {
+    set handle [open $path w]
+    puts $handle "# code dnl_lsb inl_lsb hits"
+    for {set code 0} {$code < 256} {incr code} {
+        set line [list $code]
+        foreach name {code_dnl code_inl} {
+            set value [lindex [dict get $linearity $name] $code]
+            if {$value eq ""} {
+                lappend line -
+            } else {
+                lappend line [format %.6f $value]
+            }
+        }
+        lappend line [lindex [dict get $linearity code_hits] $code]
+        puts $handle [join $line " "]
+    }
+    close $handle
 }
 
 # fractions of conversions that read the ideal code, and one, two, and three or more codes from it

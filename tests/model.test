@@ -179,6 +179,41 @@ test linearity-missing-code {} -body { rounded [model::linearity [ramp_codes {10
 test linearity-top-missing {} -body { rounded [model::linearity [ramp_codes {250 0 251 0 252 0 253 0 254 0 255 0}]] } -result {dnl_lsb 0 inl_lsb 0 missing_codes 5}
 test linearity-one-code {} -body { model::linearity [lrepeat 100 7] } -returnCodes error -match glob -result {*fewer than three codes*}
 test linearity-garbled {} -body { model::linearity {0 1 2 x} } -returnCodes error -match glob -result {ramp code 'x'*}
+# per-code lists: 14, 6 and 4 hits at codes 20 to 22 on an LSB of 8 hits, then the same widths reversed
+proc listed {changes name codes} {
+    set result [model::linearity [ramp_codes $changes] 1]
+    lmap code $codes { format %.4g [lindex [dict get $result $name] $code] }
+}
+test linearity-lists-dnl {} -body { listed {20 14 21 6 22 4} code_dnl {19 20 21 22 23} } -result {0 0.75 -0.25 -0.5 0}
+test linearity-lists-inl {} -body { listed {20 14 21 6 22 4} code_inl {20 21 22 23} } -result {0 0.75 0.5 0}
+test linearity-lists-dnl-reversed {} -body { listed {20 4 21 6 22 14} code_dnl {20 21 22} } -result {-0.5 -0.25 0.75}
+test linearity-lists-inl-reversed {} -body { listed {20 4 21 6 22 14} code_inl {21 22 23} } -result {-0.5 -0.75 0}
+test linearity-lists-hits {} -body { listed {20 14 21 6 22 4} code_hits {0 20 21 22 255} } -result {8 14 6 4 8}
+test linearity-lists-missing-code {} -body { listed {100 0 101 16} code_dnl {100 101} } -result {-1 1}
+test linearity-lists-ends {} -body {
+    set result [model::linearity [ramp_codes {}] 1]
+    list [lindex [dict get $result code_dnl] 0] [lindex [dict get $result code_dnl] 255] \
+        [lindex [dict get $result code_inl] 0] [format %.4g [lindex [dict get $result code_inl] 1]] \
+        [llength [dict get $result code_dnl]] [llength [dict get $result code_inl]] [llength [dict get $result code_hits]]
+} -result {{} {} {} 0 256 256 256}
+test linearity-lists-same-worst {} -body {
+    set codes [ramp_codes {20 12 21 12 22 4 23 4 90 11 140 5}]
+    set plain [model::linearity $codes]
+    set listed [model::linearity $codes 1]
+    set dnl [tcl::mathfunc::max {*}[lmap value [dict get $listed code_dnl] { if {$value eq ""} continue; expr {abs($value)} }]]
+    set inl [tcl::mathfunc::max {*}[lmap value [dict get $listed code_inl] { if {$value eq ""} continue; expr {abs($value)} }]]
+    list [expr {[dict get $listed dnl_lsb] == [dict get $plain dnl_lsb] && [dict get $listed inl_lsb] == [dict get $plain inl_lsb]}] \
+        [expr {[dict get $listed missing_codes] == [dict get $plain missing_codes]}] \
+        [expr {$dnl == [dict get $plain dnl_lsb] && $inl == [dict get $plain inl_lsb]}]
+} -result {1 1 1}
+test linearity-file {} -body {
+    set path [file join $work linearity.data]
+    model::write_linearity $path [model::linearity [ramp_codes {20 14 21 6 22 4}] 1]
+    set handle [open $path]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 21] [lindex $lines 256]
+} -result {257 {# code dnl_lsb inl_lsb hits} {0 - - 8} {20 0.750000 0.000000 14} {255 - 0.000000 8}}
 test spread-known {} -body { model::spread {128 128 129 127 130 126 131 140} 5.02e-6 } -result {0.25 0.25 0.25 0.25}
 
 # the model itself in Icarus

@@ -1,0 +1,5 @@
+include = "x"
+[[spec]]
+name = "a"
+cells = ["core",
+  "cmp"]
