@@ -1,6 +1,7 @@
 haicur doubling bench, s/h3 holding twice the input
-.param iin=5u phase=50n passes=1 step=0.1n
-* passes=2 adds the 100 ns pass for the settling figure
+.param iin=5u phase=50n passes=1 step=0.1n hold_step=0
+* passes=2 adds the 100 ns pass for the settling figure, and hold_step=1 the hold step after C2
+* that the model's fit reads
 .option num_threads=1
 .include "cells/core.spice"
 .include "cells/bias.spice"
@@ -72,6 +73,7 @@ xen15 en15_source VSS VSS VDD VDD en15 sky130_fd_sc_hd__buf_1
 .csparam opposite={2 * (10u - iin)}
 .csparam passes={passes}
 .csparam step={step}
+.csparam hold_step={hold_step}
 
 .control
 set num_threads=1
@@ -96,7 +98,10 @@ while pass < passes
     alterparam phase = $&length
     reset
   end
-  let tstop = 11 * length
+  let tstop = 10 * length
+  if pass = 0 & hold_step > 0
+    let tstop = 11 * length
+  end
   tran $&step $&tstop
 
   * first sum after idle in C1, and the measured sum in C2, each after the move to cmp has settled
@@ -118,10 +123,14 @@ while pass < passes
   meas tran bus_s avg v(bus) from=$&from to=$&to
 
   * hold step: cmp and the core's park node 0.2 V down once C2 is read, read again a phase later
-  let from = 10.6 * length
-  let to = 10.96 * length
-  meas tran stepped_a avg i(vcmp) from=$&from to=$&to
-  meas tran park_stepped_a avg i(vpark) from=$&from to=$&to
+  if pass = 0 & hold_step > 0
+    let from = 10.6 * length
+    let to = 10.96 * length
+    meas tran stepped_a avg i(vcmp) from=$&from to=$&to
+    meas tran park_stepped_a avg i(vpark) from=$&from to=$&to
+    let const.g3_ns = (stepped_a - second_a) / 0.2 * 1e9
+    let const.g12_ns = (park_stepped_a - park_a) / 0.2 * 1e9
+  end
 
   * settling of S/H1 in I1 and of S/H3 in S2: last time bus is 1/e of its jump from the end level
   let start = length + 0.3n
@@ -141,8 +150,6 @@ while pass < passes
     let const.first_sum_na = (first_a - opposite) * 1e9
     let const.bus_n_v = bus_n
     let const.bus_s_v = bus_s
-    let const.g3_ns = (stepped_a - second_a) / 0.2 * 1e9
-    let const.g12_ns = (park_stepped_a - park_a) / 0.2 * 1e9
     let const.tau_n_ns = (crossing_n - length - 0.5n) * 1e9
     let const.tau_p_ns = (crossing_p - 8 * length - 0.5n) * 1e9
   end
@@ -159,8 +166,10 @@ echo twice_a = $&twice
 echo bus_n_v = $&bus_n_v
 echo bus_s_v = $&bus_s_v
 echo cmp_v = 0.9
-echo g3_ns = $&g3_ns
-echo g12_ns = $&g12_ns
+if hold_step > 0
+  echo g3_ns = $&g3_ns
+  echo g12_ns = $&g12_ns
+end
 echo tau_n_ns = $&tau_n_ns
 echo tau_p_ns = $&tau_p_ns
 if passes > 1

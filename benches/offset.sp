@@ -1,9 +1,10 @@
 comparator input offset current, 1 nA staircase
 .option num_threads=1
 
-* the window of +-40 nA holds the 20 nA limit with margin, so a sample beyond it still reads
+* the window of +-25 nA holds the 20 nA limit with margin, so a sample beyond it still reads; the
+* 90 samples at tt, ss_cold and ff_hot fell within 7.7 nA of zero
 * the strobe rises 75 ns after the last one fell, less than the 175 ns a frame gives
-.param tstep=100n span=40n
+.param tstep=100n span=25n
 .param tend={(2*span/1n+1)*tstep}
 
 vdd vdd 0 {vdd}

@@ -270,7 +270,7 @@ proc model::fit_corner {work corner vdd header netlist} {
     set logs [dict create]
     foreach iin $doubling_inputs {
         set name doubling_$iin
-        dict set logs $name [simulate $work $name benches/doubling.sp $corner $header $netlist [list iin $iin passes 1 step $doubling_step]]
+        dict set logs $name [simulate $work $name benches/doubling.sp $corner $header $netlist [list iin $iin passes 1 step $doubling_step hold_step 1]]
     }
     dict set logs offset [simulate $work offset benches/offset.sp $corner $header $netlist [list span $offset_span]]
     dict set logs iref_match [simulate $work iref_match benches/iref_match.sp $corner $header $netlist {}]
