@@ -104,8 +104,10 @@ Findings of the first review
        edge alone has no mid-phase strobe.
      - low
      - en[15:0], with the strobe from a falling-edge flop.
-     - adc bench, switch_order bench and tests/cosim.test, flow slack
-       (pending)
+     - adc bench, switch_order bench and tests/cosim.test, the
+       sequencer's testbench, which checks the strobe against the phase
+       table in every compare phase (seq_bench), and the flow's slack at
+       the slow and fast corners (flow_setup, flow_hold)
 
 While the fixes were applied it was found that BUS could float for a few
 nanoseconds between a held memory leaving it and the next one joining. Gate

@@ -295,8 +295,22 @@ Testbench CPU
    with 50 ns stair steps moved the one mismatch sample that was also rerun
    unchanged on its copy by 1 nA (-4.67 to -3.67 nA), and copies of run
    folders did not reproduce signoff's own mismatch draws, so no clean
-   comparison was had and the bench was left as it is. The adc bench's saving (xtrtol and KLU) is in the entry
-   on S/H3 sampling its own bias.
+   comparison was had and the bench was left as it is. The adc bench's
+   saving (xtrtol and KLU) is in the entry on S/H3 sampling its own bias.
+
+   Later trials, with ``signoff sim`` at one corner: the doubling deck at a
+   0.25 ns step moved error_na at ff_hot and 0.5 uA from 21.49 to 21.94 nA,
+   so the rows keep 0.1 ns. The adc deck at a 1 ns step took 121.6 s of
+   user time against 135.1 s on a copy of its run folder at tt and 5.02 uA,
+   too little to trade against the residue, and the switch_order deck with
+   xtrtol 7 and KLU moved its absolute delays by 35 ps for a saving under a
+   tenth, so both were left as they were. Two changes were kept, because
+   they leave every printed figure unchanged: the doubling deck runs its
+   hold step only for the model's fit, which reads it (the ss_cold 0.5 uA
+   runs read the same signed_na, first_sum_na, tau and settling figures to
+   the last digit), and the offset staircase spans 25 nA instead of 40 nA,
+   which read each of the 30 samples at tt within 0.02 pA of the old
+   window with 62 % of the stair steps.
 
 Longer cascode and amplifier in the nMOS memory
    Lengthening M2 and M3 to 1 um raised the intrinsic output resistance to
