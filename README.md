@@ -34,6 +34,9 @@ so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). The gain of 
 | Top | cells/haicur.spice | instances, nets and wire loads |
 | Sequencer | rtl/haicur_seq.sv | phase counter, bit register, serial and parallel output |
 | Model | model/haicur_model.sv, model/fit.tcl | timed real-number model around the sequencer, and its fit from the doubling, offset and mirror benches |
+| Sequencer testbenches | tb/haicur_seq_tb.sv, tb/haicur_reset_tb.sv | self-checking testbench of the sequencer around the model's analog part, and the reset test, in Icarus |
+| Flow | flow/flow.tcl, flow/constraint.sdc | the sequencer through the kit's stock OpenROAD flow for sky130hd |
+| Datasheet | doc/datasheet.rst, scripts/datasheet.tcl, doc/plots | reference manual, with tables and plots generated from a sign-off run |
 | Core layout | layout/core.tcl | Magic script that draws the core into build/layout |
 
 ## Results
@@ -130,7 +133,7 @@ The ranges span the eight locked inputs; ss_cold is worst at 0.2 uA, where the m
 
 ## Set-up
 
-The machine must have ngspice 45 with its XSPICE code models and d_cosim for Icarus, Icarus Verilog 13, Magic, Netgen, KLayout and the SKY130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages that the project uses (make, tcl, tcllib) and stops with a message that names any other tool that is missing.
+The machine must have ngspice 45 with its XSPICE code models and d_cosim for Icarus, Icarus Verilog 13, Magic, Netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, and the SKY130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages that the project uses (make, tcl, tcllib, gnuplot-nox) and stops with a message that names any other tool that is missing.
 
     make typ              # whole ADC at tt, the eight locked inputs; make typ IIN=5.3u converts one
     make test             # the project's own tests, the pending list, then signoff run on each configuration
@@ -143,8 +146,10 @@ The machine must have ngspice 45 with its XSPICE code models and d_cosim for Ica
 | `make crossings` | each block's shortest bench at the corner crossings (CORNERS=name,... picks some) |
 | `make noise` | the held-current noise estimate below |
 | `make model` | fits the model at tt, ss_cold and ff_hot and prints its ramp DNL, INL, missing codes and parameters (CORNER=name picks one, NOISE=tt:42.3,... adds the code spread under held-current noise) |
+| `make logic` | the sequencer's self-checking testbench and reset test in build/logic, then the OpenROAD flow in build/flow, with their figures |
+| `make datasheet` | the plots and generated tables of doc/datasheet.rst, from the sign-off run that `make test` leaves in build/signoff (FROM=DIR reads another run tree) |
 
-`make logic` and `make datasheet` stop with a message until their parts are built. `scripts/layout_plot.py` ($PYTHON_EXE, which has KLayout's module) makes doc/core_layout.png from the built GDS.
+`scripts/layout_plot.py` ($PYTHON_EXE, which has KLayout's module) makes doc/core_layout.png from the built GDS, and `make datasheet` runs it when that GDS is there.
 
 ## Sign-off
 
