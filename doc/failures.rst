@@ -538,6 +538,56 @@ Fast frame
    extracted core (``signoff run signoff/haicur.toml`` on the tree of
    commit bbf0f26) it reads 5 to 17 LSB.
 
+   The cause was then traced on the extracted core at tt, 0.2 and 9.8 uA,
+   with ``signoff sim`` and copies of its run folders probed at the column,
+   BUS, PARKC, the hold nodes and the memories' drain currents. The input
+   sample is the error. S/H1 and S/H2 held 665 and 813 nA too much at
+   0.2 uA, and 132 and 341 nA at 9.8 uA, an input term of +18.9 and
+   +6.1 LSB. At the C8 to I1 edge BUS floats at 0.918 V, S/H1's output
+   sits at the PARKP level (1.19 V) and the P1 to O1 overlap ties BUS to
+   PARKP for about 0.8 ns, so the column is lifted 52 mV above its level
+   and decays through the sampling memory with 12 to 16 ns at 0.2 uA, which
+   one 31.25 ns phase cannot absorb. The I1 to I2 edge repeats it for S/H2,
+   whose hold node also jumps 48 mV because S2 closes while P2 is still
+   closed (RD1). The overlap alone is worth about 230 nA at the input,
+   twice the review's estimate (RD3). A second limit remains: S/H3 sampling
+   in one-period Sj phases at low current loses 80 to 106 nA a cycle below
+   1 uA, -1.5 to -2 LSB at 0.2 uA, against -2.8 nA in the normal frame.
+   The comparator decided every bit as its input required.
+
+   Six trials were made on a copy of the tree, each at 0.2 and 9.8 uA
+   (codes against 5 and 250):
+
+   ===== ================================================================ ====== ======
+   Trial Change                                                           0.2 uA 9.8 uA
+   ===== ================================================================ ====== ======
+   t1    in C8 S/H1 samples its own bias on BUS and S/H2 its own bias,    6      245
+         isolated; S2 in place of P2 in I1
+   t2    t1, and the park switches of S/H1 and S/H2 open at the edge and  0      242
+         close four delays after their enable
+   t3    t2, and IN closed in C8, so S/H1 samples the column over C8      4      248
+         and I1
+   t4a   the present circuit with two-period I1 and I2 (34 periods,       5      250
+         941 kS/s at 32 MHz)
+   t5    t3 with a two-period I2 (33 periods, 970 kS/s at 32 MHz)         4      250
+   t6    t5 with the park switches opening three delays late again and    4      250
+         closing four delays after their enable
+   ===== ================================================================ ====== ======
+
+   t6 read 4, 32, 73, 128, 128, 170, 206 and 250 at the eight inputs,
+   within 1 LSB, at 969.7 kS/s, and left the normal frame's codes and
+   transfer figures at tt within 0.011 LSB. It was not taken. Its park
+   switches close after their bus switches open, so a memory leaving BUS
+   floats for about 0.5 ns (steer_order read -0.48 ns) against the plan's
+   close-before-open steering, and its frame is 33 periods, so 1 MS/s
+   would need a 33 MHz clock, which the flow does not time. Within 32
+   periods the best trial, t3, still read two codes low at 9.8 uA, and it
+   has the same steering fault. The mends belong with the switching order
+   that isolates each memory before it samples (RD1) and with S/H3's
+   settling in a short Sj, so codes_1msps stays listed at 5 to 17 LSB.
+   These were 30 runs of the adc bench and one of switch_order, made with
+   ``signoff sim`` on a copy of the tree of commit 348aa3e with its edits.
+
 S/H3 sampling its own bias before S1
    In reset, IDLE, I1 and I2 the sequencer now keeps S/H3 sampling its own
    bias (S3 closed, OX, OC and P3 open) instead of parking it on PARKN, so
@@ -630,3 +680,53 @@ S/H3 sampling its own bias before S1
    trtol at 1 by -0.08 LSB, so the step stays at 0.5 ns. Cutting the two
    idle periods saved only 2.6 % of the time points, and they were kept. The
    24 runs of the table took 5,652 s of user time in all.
+
+Open rows
+---------
+
+These rows of the specification are still missed. Each is listed in
+signoff/pending with its best figure, which comes from the clean-clone
+sign-off run given in the README, and the attempts made on it are the
+entries named here.
+
+doubling and core_doubling
+   21.5 and 21.8 nA at ff_hot and 0.5 uA against 20 nA, where S/H3's
+   measured sample follows a phase in which it held 19 uA on BUS. Attempts:
+   the amplifier current, follower sizes and larger MIMs in "S/H3 ringing
+   in sampling on the drawn core"; a gate2 MIM, a faster follower, more
+   current in xjb, a pMOS gate capacitor and a raised park level in "S/H3's
+   switch-on kick at ff_hot"; the T-switch in "T-switch for S/H3 in the
+   drawn core" (18.6 nA, but core_doubling and the codes missed); and S/H3
+   sampling its own bias in idle, in "Doubling bench after the idle
+   change" (21.3 nA before, 21.5 nA after).
+
+rout_sh3
+   80.5 MOhm at ss_cold against 100 MOhm. Attempts: 16 and 18 um MIMs in
+   "Hold output resistance with the drawn switch coupling", the T-switch
+   with a capacitor-held middle node in "T-switch for S/H3 on the
+   schematic", and the T-switch with a late outer switch in "T-switch for
+   S/H3 in the drawn core" (166.5 MOhm at ss_cold, taken out for the
+   codes).
+
+doubling_settling
+   14.0 nA at ss_cold and 0.5 uA against 1 nA. Attempts: the switches were
+   not widened in "Gate switch on-resistance at ss_cold", because the
+   injected charge grows with the width; a faster follower took the figure
+   from 8.7 to 13.1 nA and a gate2 MIM to 31 nA in "S/H3's switch-on kick
+   at ff_hot"; the T-switch read 2.67 nA on the schematic in "T-switch for
+   S/H3 on the schematic".
+
+transfer
+   +0.70 LSB at ff_hot and 4.98 uA against 0.5 LSB, with the codes still
+   within 1 LSB. Attempts: the fixes in "S/H3's settling at ff_hot" (from
+   131 for 127 to the right code), S/H3 sampling its own bias before S1 in
+   "S/H3 sampling its own bias before S1" (+0.91 to +0.70 LSB), and the
+   T-switch in "T-switch for S/H3 in the drawn core", which broke the codes.
+
+codes_1msps (stretch)
+   5 to 17 LSB at tt against 1 LSB. Attempts: the measured frame moved
+   after a settle frame, and the six trials, in "Fast frame".
+
+Each of these, except codes_1msps, comes back to S/H3's switch and its
+step at each Sj edge, which the plan's T-switch with a tracking park and
+the new switching order are meant to answer.
