@@ -413,7 +413,9 @@ Findings of the review of the plan revised after the drawn core
      - medium
      - Steering toward PARKP breaks before it makes there, or the fast
        frame's input phases are two periods long.
-     - open: codes_1msps in signoff/pending
+     - open: codes_1msps in signoff/pending; the overlap was measured at
+       about 230 nA at the input on the extracted core, and six trials are
+       in Design failures, "Fast frame"
    * - RD4
      - A T-switch whose middle node is parked at a fixed level leaves a
        signal-dependent step in S/H3.
