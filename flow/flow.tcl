@@ -172,24 +172,28 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2}]
 proc flow::session {folder results corner} {
     variable liberty
     variable sta_seconds
+    variable load_script
     variable timing_script
     variable typical_script
     set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/[dict get $liberty $corner]
     set script [file join $folder sta_$corner.tcl]
     set handle [open $script w]
     puts $handle [string map [list @corner@ $corner @lib@ $lib @results@ $results @folder@ $folder] \
-        [expr {$corner eq "typical" ? $typical_script : $timing_script}]]
+        $load_script[expr {$corner eq "typical" ? $typical_script : $timing_script}]]
     close $handle
     run [list openroad -exit -no_init -threads 2 $script] $sta_seconds [file join $folder sta_$corner.log] "openroad at $corner"
 }
 
-set flow::timing_script {define_corners @corner@
+# the routed design with one corner's Liberty and parasitics
+set flow::load_script {define_corners @corner@
 read_liberty -corner @corner@ @lib@
 read_db @results@/6_final.odb
 read_sdc @results@/6_final.sdc
 read_spef -corner @corner@ @results@/6_final.spef
 set_propagated_clock [all_clocks]
+}
 
+set flow::timing_script {
 check_setup -verbose > @folder@/unconstrained_@corner@.rpt
 report_checks -path_delay max -scenes @corner@ -format slack_only -digits 3 > @folder@/setup_@corner@.rpt
 report_checks -path_delay min -scenes @corner@ -format slack_only -digits 3 > @folder@/hold_@corner@.rpt
@@ -198,13 +202,7 @@ report_checks -path_delay min -scenes @corner@ -format slack_only -digits 3 > @f
 # power at tt, 1.8 V and 25 C, with the clock at 32 MHz and every input toggling at a tenth of the
 # clock rate, propagated through the logic. About 100 uW of it is the clock tree and the registers'
 # clock pins, which no input activity changes
-set flow::typical_script {define_corners @corner@
-read_liberty -corner @corner@ @lib@
-read_db @results@/6_final.odb
-read_sdc @results@/6_final.sdc
-read_spef -corner @corner@ @results@/6_final.spef
-set_propagated_clock [all_clocks]
-
+set flow::typical_script {
 set_power_activity -input -activity 0.1
 report_power -scene @corner@ -digits 4 > @folder@/power.rpt
 

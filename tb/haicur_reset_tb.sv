@@ -57,24 +57,13 @@ module haicur_reset_tb;
             $display("further failures are counted but not printed");
     endtask
 
-    // every output defined in reset, enables parked, no dvalid or eoc
-    task automatic parked(input string when);
+    // every output defined, and in reset the enables parked with no dvalid or eoc
+    task automatic inspect(input string when, input logic in_reset);
         int count;
         count = undefined();
         unknowns += count;
         checks++;
-        if (count > 0 || en !== PARKED || dvalid !== 1'b0 || eoc !== 1'b0)
-            fail($sformatf("%0s: en %b dout %b dvalid %b code %b eoc %b, %0d bits unknown",
-                when, en, dout, dvalid, code, eoc, count));
-    endtask
-
-    // running again after release
-    task automatic defined(input string when);
-        int count;
-        count = undefined();
-        unknowns += count;
-        checks++;
-        if (count > 0)
+        if (count > 0 || (in_reset && (en !== PARKED || dvalid !== 1'b0 || eoc !== 1'b0)))
             fail($sformatf("%0s: en %b dout %b dvalid %b code %b eoc %b, %0d bits unknown",
                 when, en, dout, dvalid, code, eoc, count));
     endtask
@@ -110,8 +99,8 @@ module haicur_reset_tb;
         // value in its declaration would give no edge and leave the flops unknown
         #0 rst_n = 1'b0;
         points++;
-        #0.001 parked("reset at time zero");
-        #10 parked("reset before the first clock edge");
+        #0.001 inspect("reset at time zero", 1);
+        #10 inspect("reset before the first clock edge", 1);
         #37 rst_n = 1'b1;
         run = 1'b1;
 
@@ -120,14 +109,14 @@ module haicur_reset_tb;
             align();
             rst_n = 1'b0;
             points++;
-            #0.001 parked("at reset");
+            #0.001 inspect("at reset", 1);
             #(draw(120) + 1);
             align();
-            parked("at release");
+            inspect("at release", 1);
             rst_n = 1'b1;
             run = draw(4) != 0;
             fast = draw(3) == 0;
-            #50 defined("a period after release");
+            #50 inspect("a period after release", 0);
         end
 
         $display("checks = %0d", checks);
