@@ -152,6 +152,20 @@ test missing-tree {} -body {
     set message
 } -match glob -result {make datasheet: no run tree of haicur at */datasheet_absent/haicur}
 
+# a run tree is named by its checkout's commit, and its folders by their place in the checkout
+test tree-name-checkout {} -body {
+    regexp {^the sign-off run in build/signoff of a checkout of commit [0-9a-f]+$} [datasheet::tree_name [file join $root build signoff]]
+} -result 1
+test tree-name-elsewhere {} -body {
+    datasheet::tree_name $cases/datasheet_spec
+} -result "the run tree $cases/datasheet_spec"
+test folder-name-inside {} -body {
+    datasheet::folder_name /work/copy/build/signoff /work/copy/build/signoff/haicur/spec/logic/tt
+} -result build/signoff/haicur/spec/logic/tt
+test folder-name-outside {} -body {
+    datasheet::folder_name /work/copy/build/signoff /elsewhere/logic/tt
+} -result /elsewhere/logic/tt
+
 file delete -force $work
 set failed $::tcltest::numTests(Failed)
 cleanupTests
