@@ -27,11 +27,11 @@ The analog top cell (haicur) is driven by the sequencer's enables.
      - Function
    * - IIN
      - input
-     - 0 to 10 µA into the pin, at about 0.75 V
+     - 0 to 10 µA into the pin, near the nMOS memories' sampling level (BUS reads 0.71 V at tt in idle)
      - column current from the pixel, steered to a replica load (PARKC) outside the input phases
    * - IREF
      - input
-     - 10 µA into the pin, at about 0.8 V
+     - 10 µA into the pin, at the level of the mirror's diode-connected input stack
      - reference current, which sets full scale without trim
    * - VDD
      - supply
@@ -277,7 +277,7 @@ At about 1.1 LSB rms of held-current noise, only about a third of conversions re
 Power
 =====
 
-The converter draws |power_5u| at tt with 5 µA at its input (mean over one frame, from the power row), and |power_range| over the eight locked inputs at tt. These figures cover the analog blocks and the kit-cell drivers on VDD, simulated on the extracted core. The sequencer runs in ngspice's d_cosim there, so its power is not included. Its own power, from the flow's report, is |sequencer_power|.
+The converter draws |power_5u| at tt with 5 µA at its input (mean over one frame, from the power row), and |power_range| over the eight locked inputs at tt. These figures cover the analog blocks and the kit-cell drivers on VDD, simulated on the extracted core. The sequencer runs in ngspice's d_cosim there, so its power is not included. Its own power, from the flow's report on the routed layout at tt, 1.8 V and 32 MHz with every input toggling at a tenth of the clock rate, is |sequencer_power|. About 100 µW of that is the clock tree and the flops' clock pins, which no input activity changes. The flow was not run at the normal frame's 20 MHz, where the dynamic power falls about in proportion to the clock.
 
 Area
 ====

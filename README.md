@@ -131,6 +131,23 @@ With the held-current noise estimate above added to each stored sample (seeded, 
 
 The ranges span the eight locked inputs; ss_cold is worst at 0.2 uA, where the model's systematic error is largest. So at about 1.1 LSB rms of held-current noise only about a third of conversions read the ideal code. Added to the quantisation noise of 0.29 LSB rms, 1.08 LSB rms gives about 1.12 LSB rms in all, an effective resolution of about 6 bits at tt until the noise is lowered.
 
+### Sequencer
+
+rtl/haicur_seq.sv is checked in Icarus by two testbenches around the model's analog part with ideal parameters, so that every code is floor(256 Iin / Iref). tb/haicur_seq_tb.sv holds its own copy of the phase table and checks every enable in every period, the strobe at mid-phase in each Cj, each bit on dout with dvalid, the code and eoc, over 64 codes in normal and fast frames, back-to-back conversions, run falling and fast changing mid-conversion, and reset asserted mid-conversion. tb/haicur_reset_tb.sv asserts reset at time zero and at 200 seeded points, on and between clock edges, and counts every output bit that is x or z after reset. The flow takes the sequencer through OpenROAD-flow-scripts for sky130hd at 32 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5 % derate in flow/constraint.sdc, and reads the slack of each corner from the routed layout with its parasitics, one corner loaded at a time.
+
+| Figure | Value |
+|---|---|
+| testbench checks, failures | 11,679, 0 |
+| reset points, outputs unknown after reset | 201, 0 |
+| setup slack, slow and fast (ns) | 0.671, 1.356 |
+| hold slack, slow and fast (ns) | 0.213, 0.202 |
+| route violations | 0 |
+| cells, cell area (fill and taps left out) | 181, 2,075.7 um2 |
+| die | 75.5 x 75.5 um |
+| power at tt, 32 MHz, inputs toggling at a tenth of the clock | 210.1 uW |
+
+About 100 uW of the sequencer's power is its clock tree and the flops' clock pins. The flow was not run at 20 MHz. The planted slip in the sequencer, its strobe flop clocked on the rising edge, makes the testbench count 1,156 failures.
+
 ## Set-up
 
 The machine must have ngspice 45 with its XSPICE code models and d_cosim for Icarus, Icarus Verilog 13, Magic, Netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, and the SKY130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages that the project uses (make, tcl, tcllib, gnuplot-nox) and stops with a message that names any other tool that is missing.
