@@ -179,12 +179,12 @@ Every gate switch opens at the clock edge. Steering switches follow through kit 
 Output timing
 -------------
 
-All outputs change on the rising clock edge. The edge that ends Cj registers bj, puts it on dout and raises dvalid for one period, so each bit is valid during the Aj that follows (during I1 of the next frame, or IDLE, for b8). The first bit is the most significant. The edge that ends C8 also loads code[7:0] and raises eoc for one period. code then holds until the next C8 ends. In reset, dout, dvalid, code and eoc are low.
+The outputs dout, dvalid, code and eoc change on the rising clock edge. The edge that ends Cj registers bj, puts it on dout and raises dvalid for one period, so each bit is valid during the Aj that follows (during I1 of the next frame, or IDLE, for b8). The first bit is the most significant. The edge that ends C8 also loads code[7:0] and raises eoc for one period. code then holds until the next C8 ends. In reset, dout, dvalid, code and eoc are low.
 
 Fast frame
 ----------
 
-With fast high, a frame is 32 periods of 31.25 ns at 32 MHz (1 MS/s), with one-period input phases. The column is then pre-settled on PARKC, and the comparator has 15 ns to the strobe. The fast frame is a stretch mode and does not convert correctly yet (see ``codes_1msps`` under Electrical characteristics).
+With fast high, a frame is 32 periods of 31.25 ns at 32 MHz (1 MS/s), with one-period input phases. The column is then pre-settled on PARKC, and the comparator has 15 ns to the strobe. The fast frame is a stretch mode and does not convert within 1 LSB yet. At tt it reads 5 to 17 LSB high (``codes_1msps`` under Electrical characteristics), because the column is kicked at each input edge and S/H1 and S/H2 store 132 to 813 nA too much in one period. The cause and six trials are given in Design failures, section Fast frame.
 
 Electrical characteristics
 ==========================

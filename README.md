@@ -41,32 +41,36 @@ so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). The gain of 
 
 ## Results
 
-Every figure in the first two tables was printed by `signoff run signoff/haicur.toml` in `make test`, run by `.ci/run` on a clean clone on 2026-12-25 on the tree of commit 6dad2a7. The adc, doubling and rout benches simulate the drawn core from its Magic extraction, and so does the model's fit; every other block (comparator, mirror, bias, park, drivers and the memory loop benches) is simulated from its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Open rows are listed with their reasons in signoff/pending.
+Every figure in the first two tables was printed by `signoff run signoff/haicur.toml` and `signoff run signoff/core.toml` in `make test`, run by `.ci/run` on a clean clone on 2026-12-25 on the tree of commit 386cba8, and doc/datasheet.rst gives the same figures, generated from that run by `make datasheet`. The adc, doubling and rout benches simulate the drawn core from its Magic extraction, and so does the model's fit; every other block (comparator, mirror, bias, park, drivers and the memory loop benches) is simulated from its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Open rows are listed with their reasons in signoff/pending, and their attempts in doc/failures.rst.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | codes_typical, codes: worst code error on the eight inputs | at most 1 LSB | 1 | 1 | 1 | extracted core | met |
-| transfer: input-referred error from the last residue | within 0.5 LSB | -0.38 to +0.09 | -0.30 to -0.12 | +0.03 to +0.70 | extracted core | missed at ff_hot |
+| transfer: input-referred error from the last residue | -0.5 to 0.5 LSB | -0.375 to +0.094 | -0.298 to -0.119 | +0.027 to +0.7 | extracted core | missed at ff_hot |
 | codes_1msps (stretch): worst code error at 1 MS/s | at most 1 LSB | 17 | | | extracted core | missed |
 | power at 5 uA | at most 350 uW | 239.7 | | | extracted core | met |
 | doubling: worst error over five inputs | at most 20 nA | 11.6 | 19.2 | 21.5 | extracted core | missed at ff_hot |
-| doubling_settling: 50 ns less 100 ns phases | at most 1 nA | | 14.0 | | extracted core | missed |
-| rout_sh1, rout_sh2 | at least 100 MOhm | 146 | 112 | 139 | extracted core | met |
-| rout_sh3 | at least 100 MOhm | 104.7 | 80.5 | 93.5 | extracted core | missed |
-| offset, 3-sigma bounds of 30 samples | within 20 nA | -11.0, +9.6 | -9.4, +10.3 | -12.6, +10.2 | schematic | met |
-| iref_match, 3-sigma bounds of 30 samples (worst of BUS and CMP at 0.6 to 0.8 V) | within 0.16 % | -0.139, +0.093 | -0.152, +0.104 | -0.143, +0.083 | schematic | met |
+| core_doubling (signoff/core.toml) | at most 20 nA | 12.2 | 18.6 | 21.8 | extracted core | missed at ff_hot |
+| doubling_settling: 50 ns less 100 ns phases | at most 1 nA | | 14 | | extracted core | missed |
+| rout_sh1, rout_sh2 | at least 100 MOhm | 145.8 | 112.3 | 139.3 | extracted core | met |
+| rout_sh3 | at least 100 MOhm | 104.7 | 80.5 | 93.5 | extracted core | missed at ss_cold, ff_hot |
+| offset, 3-sigma bounds of 30 samples | -20 to 20 nA | -11 to +9.56 | -9.43 to +10.3 | -12.6 to +10.2 | schematic | met |
+| iref_match, 3-sigma bounds of 30 samples (worst of BUS and CMP at 0.6 to 0.8 V) | -0.16 to 0.16 % | -0.139 to +0.0928 | -0.152 to +0.104 | -0.143 to +0.0829 | schematic | met |
 | nmem_sample_pm, nmem_rgc_pm | at least 45 deg | 77.6, 52.1 | 66.5, 53.4 | 76.4, 51.9 | schematic | met |
-| pmem_sample_pm, pmem_rgc_pm | at least 45 deg | 65.3, 45.9 | 54.0, 45.4 | 64.5, 52.1 | schematic | met |
+| pmem_sample_pm, pmem_rgc_pm | at least 45 deg | 65.3, 45.9 | 54, 45.4 | 64.5, 52.1 | schematic | met |
 | tia_pm | at least 45 deg | 66.5 | 58.4 | 76.8 | schematic | met |
-| gate_order, steer_order | at least 0.1 ns | 0.37, 0.69 | 0.58, 1.19 | 0.27, 0.53 | schematic | met |
-| cmp_recovery: wrong decisions | 0 | 0 | 0 | 0 | schematic | met |
-| model_dnl: ramp DNL | at most 0.75 LSB | 0.19 | 0.25 | 0.31 | model, fitted on the extracted core | met |
-| model_missing: missing codes in the ramp | 0 | 0 | 0 | 0 | model | met |
-| model_inl (stretch): ramp INL, end points | at most 1 LSB | 0.13 | 0.16 | 0.16 | model | met |
+| gate_order, steer_order | at least 0.1 ns | 0.369, 0.693 | 0.579, 1.19 | 0.269, 0.525 | schematic | met |
+| cmp_recovery: wrong decisions | at most 0 | 0 | 0 | 0 | schematic | met |
+| model_dnl: ramp DNL | at most 0.75 LSB | 0.188 | 0.253 | 0.313 | model, fitted on the extracted core | met |
+| model_missing: missing codes in the ramp | at most 0 | 0 | 0 | 0 | model, fitted on the extracted core | met |
+| model_inl (stretch): ramp INL, end points | at most 1 LSB | 0.128 | 0.157 | 0.157 | model, fitted on the extracted core | met |
 | model_agree: model code against transistor code on the eight inputs | at most 1 LSB | 1 | 1 | 1 | model and extracted core | met |
-| sequencer bench, reset test, flow | | | | | | not built |
+| seq_bench: failed checks of the sequencer's testbench | at most 0 | 0 | | | RTL in Icarus | met |
+| seq_reset: outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus | met |
+| flow_setup, flow_hold: worst slack at the slow and fast corners (ns) | at least 0 ns | 0.671, 0.202 | | | OpenROAD flow | met |
+| flow_route: violations after detailed routing | at most 0 | 0 | | | OpenROAD flow | met |
 
-Both planted circuit faults were caught in the same run: the swapped S/H1 gate drive by rout_sh1, and the full-size nMOS dummy by model_dnl (3.2 to 5.6 LSB, with 6 to 19 missing codes, when it was tried by hand with `signoff sim` on a patched copy).
+The three planted faults were caught in the same run: the swapped S/H1 gate drive by rout_sh1, whose bench printed no figure at any corner with it, the full-size nMOS dummy by model_dnl (3.17 to 5.57 LSB over the three corners), and the sequencer's strobe flop clocked on the rising edge by seq_bench (1156 failed checks). The planted layout slip was caught by LVS in signoff/core.toml.
 
 The transfer figure is code + (2 I8 - b8 Iref) / Iref - 256 Iin / Iref, read from the currents of the comparator's feedback devices and of the mirror's RC switch late in C8. It shows the systematic error below one code, reference source included. Codes and transfer figures from the same run, at 500 kS/s, with the model's code and transfer figure from the post script of each run:
 
@@ -74,14 +78,17 @@ The transfer figure is code + (2 I8 - b8 Iref) / Iref - 256 Iin / Iref, read fro
 |---|---|---|---|---|---|---|---|---|
 | ideal | 5 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
 | tt code | 4 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
-| tt transfer (LSB) | -0.38 | -0.18 | -0.06 | -0.15 | +0.02 | +0.09 | +0.09 | +0.02 |
-| tt model transfer (LSB) | +0.07 | +0.04 | +0.01 | -0.10 | +0.12 | +0.03 | +0.02 | -0.05 |
+| tt transfer (LSB) | -0.375 | -0.178 | -0.055 | -0.146 | +0.023 | +0.087 | +0.094 | +0.018 |
+| tt model code | 5 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
+| tt model transfer (LSB) | +0.071 | +0.037 | +0.014 | -0.099 | +0.12 | +0.028 | +0.02 | -0.049 |
 | ss_cold code | 4 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
-| ss_cold transfer (LSB) | -0.15 | -0.22 | -0.22 | -0.24 | -0.12 | -0.20 | -0.22 | -0.30 |
-| ss_cold model transfer (LSB) | -0.64 | -0.56 | -0.47 | -0.29 | -0.43 | -0.29 | -0.21 | -0.08 |
+| ss_cold transfer (LSB) | -0.146 | -0.224 | -0.225 | -0.239 | -0.119 | -0.203 | -0.222 | -0.298 |
+| ss_cold model code | 4 | 32 | 73 | 127 | 128 | 171 | 207 | 250 |
+| ss_cold model transfer (LSB) | -0.638 | -0.562 | -0.466 | -0.289 | -0.433 | -0.288 | -0.213 | -0.084 |
 | ff_hot code | 5 | 33 | 74 | 128 | 129 | 171 | 207 | 251 |
-| ff_hot transfer (LSB) | +0.18 | +0.04 | +0.03 | +0.70 | +0.63 | +0.28 | +0.37 | +0.37 |
-| ff_hot model transfer (LSB) | +0.44 | +0.40 | +0.36 | +0.22 | +0.47 | +0.35 | +0.34 | +0.25 |
+| ff_hot transfer (LSB) | +0.176 | +0.037 | +0.027 | +0.7 | +0.631 | +0.283 | +0.372 | +0.365 |
+| ff_hot model code | 5 | 33 | 74 | 127 | 128 | 171 | 207 | 251 |
+| ff_hot model transfer (LSB) | +0.442 | +0.396 | +0.36 | +0.216 | +0.472 | +0.354 | +0.336 | +0.247 |
 
 At ff_hot the codes at 4.98, 5.02 and 9.8 uA read one high, and the model reads 127 and 128 where the transistors read 128 and 129 at the two mid-scale inputs. The doubling bench shows the cause: S/H3's measured sum, which follows a phase in which S/H3 held the opposite extreme on BUS, is 21.5 nA off at ff_hot and 0.5 uA. The model takes one copy error for the whole chain from two inputs, so it misses the transistors by up to 0.49 LSB of transfer figure at ss_cold, 0.2 uA, and by 0.48 at ff_hot, 4.98 uA. Power reads 241 to 265 uW over the eight inputs at tt. BUS is 0.71 V at the end of idle at tt, where S/H1 holds it in the reset state.
 
@@ -89,7 +96,7 @@ At ff_hot the codes at 4.98, 5.02 and 9.8 uA read one high, and the model reads 
 
 ![memory core](doc/core_layout.png)
 
-The core is 152.7 x 36.6 um (5,690 um2 in signoff's figure), drawn by layout/core.tcl. Each bias net runs between two VSS tracks. `signoff run signoff/core.toml` in the same clean-clone run on the tree of commit 6dad2a7 passes DRC (KLayout's deck and Magic's full rules), LVS and extraction, and the planted layout slip is caught. On the extracted netlist, with the doubling bench that starts from the reset state, core_doubling reads 0.11 to 21.8 nA over the fifteen points, and misses only at ff_hot and 0.5 uA (21.8 nA), so the drawn core is not signed off.
+The core is 152.7 x 36.6 um (5,690 um2 in signoff's figure), drawn by layout/core.tcl. Each bias net runs between two VSS tracks. `signoff run signoff/core.toml` in the same clean-clone run passes DRC (KLayout's deck and Magic's full rules), LVS and extraction, and the planted layout slip is caught. On the extracted netlist, with the doubling bench that starts from the reset state, core_doubling reads 0.11 to 21.8 nA over the fifteen points, and misses only at ff_hot and 0.5 uA (21.8 nA), so the drawn core is not signed off.
 
 ### Noise estimate
 
@@ -133,20 +140,20 @@ The ranges span the eight locked inputs; ss_cold is worst at 0.2 uA, where the m
 
 ### Sequencer
 
-rtl/haicur_seq.sv is checked in Icarus by two testbenches around the model's analog part with ideal parameters, so that every code is floor(256 Iin / Iref). tb/haicur_seq_tb.sv holds its own copy of the phase table and checks every enable in every period, the strobe at mid-phase in each Cj, each bit on dout with dvalid, the code and eoc, over 64 codes in normal and fast frames, back-to-back conversions, run falling and fast changing mid-conversion, and reset asserted mid-conversion. tb/haicur_reset_tb.sv asserts reset at time zero and at 200 seeded points, on and between clock edges, and counts every output bit that is x or z after reset. The flow takes the sequencer through OpenROAD-flow-scripts for sky130hd at 32 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5 % derate in flow/constraint.sdc, and reads the slack of each corner from the routed layout with its parasitics, one corner loaded at a time.
+rtl/haicur_seq.sv is checked in Icarus by two testbenches around the model's analog part with ideal parameters, so that every code is floor(256 Iin / Iref). tb/haicur_seq_tb.sv holds its own copy of the phase table and checks every enable in every period, the strobe at mid-phase in each Cj, each bit on dout with dvalid, the code and eoc, over 64 codes in normal and fast frames, back-to-back conversions, run falling and fast changing mid-conversion, and reset asserted mid-conversion. tb/haicur_reset_tb.sv asserts reset at time zero and at 200 seeded points, on and between clock edges, and counts every output bit that is x or z after reset. The flow takes the sequencer through OpenROAD-flow-scripts for sky130hd at 32 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5 % derate in flow/constraint.sdc, and reads the slack of each corner from the routed layout with its parasitics, one corner loaded at a time. The figures below were printed by the logic and flow benches in the clean-clone run that gave the results above.
 
 | Figure | Value |
 |---|---|
-| testbench checks, failures | 11,679, 0 |
+| testbench checks, failures | 11679, 0 |
 | reset points, outputs unknown after reset | 201, 0 |
-| setup slack, slow and fast (ns) | 0.671, 1.356 |
+| setup slack, slow and fast (ns) | 0.671, 1.36 |
 | hold slack, slow and fast (ns) | 0.213, 0.202 |
 | route violations | 0 |
-| cells, cell area (fill and taps left out) | 181, 2,075.7 um2 |
+| cells, cell area (fill and taps left out) | 181, 2076 um2 |
 | die | 75.5 x 75.5 um |
 | power at tt, 32 MHz, inputs toggling at a tenth of the clock | 210.1 uW |
 
-About 100 uW of the sequencer's power is its clock tree and the flops' clock pins. The flow was not run at 20 MHz. The planted slip in the sequencer, its strobe flop clocked on the rising edge, makes the testbench count 1,156 failures.
+About 100 uW of the sequencer's power is its clock tree and the flops' clock pins. The flow was not run at 20 MHz. The planted slip in the sequencer, its strobe flop clocked on the rising edge, makes the testbench count 1156 failures.
 
 ## Set-up
 
