@@ -102,7 +102,7 @@ let stop = start + (frame_periods + 0.6) * period
 set xtrtol=7
 tran 0.5n $&stop
 
-* waveforms of the measured frame for the datasheet
+* waveforms of the whole run, reset and idle included, for the datasheet's plot of the measured frame
 set wr_singlescale
 set wr_vecnames
 wrdata wave.data v(xadc.BUS) v(xadc.CMP) v(xadc.xcore.xsh1_hold) v(xadc.xcore.xsh2_hold) v(xadc.xcore.xsh3_hold)

@@ -727,6 +727,17 @@ codes_1msps (stretch)
    5 to 17 LSB at tt against 1 LSB. Attempts: the measured frame moved
    after a settle frame, and the six trials, in "Fast frame".
 
-Each of these, except codes_1msps, comes back to S/H3's switch and its
-step at each Sj edge, which the plan's T-switch with a tracking park and
-the new switching order are meant to answer.
+Only some of these causes were traced from waveforms or a loop measured
+in the failing state. The fast frame's was, in this round, from the column,
+BUS, hold nodes and drain currents. S/H3's switch-on kick, ringing and
+slow tail at ff_hot were traced from S/H3's hold node on the earlier
+doubling bench ("S/H3's switch-on kick at ff_hot"), but not again on the
+present bench, whose sample follows a phase in which S/H3 held 19 uA.
+rout_sh3's limit by the switch's coupling comes from the rout bench run
+with and without that coupling. The settling cause at ss_cold (the
+switch's 18.7 kOhm at mid-rail) and the transfer figure's cause at ff_hot
+(S/H3's step at each Sj edge) rest on operating points and on the
+doubling figures, and no waveform or loop in the failing state was taken
+for them here. The plan's T-switch with a tracking park and the new
+switching order are meant to answer the S/H3 rows, and their tracing
+belongs with that work.
