@@ -123,11 +123,13 @@ meas tran code2_v find v(code2) at=$&read_time
 meas tran code1_v find v(code1) at=$&read_time
 meas tran code0_v find v(code0) at=$&read_time
 
-* residue currents late in C8, after the latch's kick has settled
+* residue currents in C8 before the strobe, once the stage has left reset. The strobe comes one rc delay,
+* 7 to 13 ns, after mid-phase, and the latch's kick then lasts into the end of the phase, longer than a
+* fast frame's C8. 1 nA left of the stage's settling moves the transfer figure by 0.0001 LSB
 let net = @m.xadc.xcmp.xtia.xmcp.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xadc.xcmp.xtia.xmcn.msky130_fd_pr__nfet_01v8_lvt[id] - @r.xadc.xcmp.xtia.xrf.rbody[i]
 let mirror = @m.xadc.xiref.xscn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xadc.xiref.xscp.msky130_fd_pr__pfet_01v8_lvt[id]
-let tail_from = start + (frame_periods - 0.2) * period
-let tail_to = start + (frame_periods - 0.04) * period
+let tail_from = start + (frame_periods - 0.58) * period
+let tail_to = start + (frame_periods - 0.4) * period
 meas tran residue_net_a avg net from=$&tail_from to=$&tail_to
 meas tran residue_mirror_a avg mirror from=$&tail_from to=$&tail_to
 let net_na = residue_net_a * 1e9

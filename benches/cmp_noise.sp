@@ -5,13 +5,17 @@ comparator input-referred current noise
 vdd vdd 0 {vdd}
 vstrobe strobe 0 0
 
-* cmp loads as in the offset bench
+* stage out of reset
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+
+* cmp loads in place: wire, and s/h3's and the mirror's outputs as the replica input carries them
 iinj 0 cmp dc 0 ac 1
 rsource cmp 0 1g
 cwire cmp 0 15f
-cload cmp 0 30f
+cload cmp 0 110f
 
-xdut cmp vdd 0 strobe q cmp
+xdut cmp vdd 0 strobe q rst rstb cmp
 
 .control
 * default solver, because KLU breaks .noise

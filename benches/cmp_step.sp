@@ -13,8 +13,8 @@ inet 0 cmp pwl(0 0
 + 701n 0 701.5n -20n 750n -20n 750.5n 0)
 rsource cmp 0 1g
 cwire cmp 0 15f
-* s/h3 and iref output capacitance estimate
-cload cmp 0 30f
+* s/h3's and the mirror's outputs, as the replica input carries them
+cload cmp 0 110f
 
 * bus and parkp join cmp for about 1 ns while steering closes before it opens
 vjoin join 0 0.9
@@ -28,11 +28,17 @@ vgjoin gjoin_src 0 pwl(0 0
 rgjoin gjoin_src gjoin 500
 cgjoin gjoin 0 10f
 
-* strobe from mid-phase to the end of each compare phase
-vstrobe strobe_src 0 pulse(0 {vdd} 125n 0.5n 0.5n 24.5n 200n)
-rstrobe strobe_src strobe 1k
+* compare enable over each compare phase and strobe enable from mid-phase to its end, through kit
+* buffers into the drivers, which release the stage's reset and strobe the latch one delay chain later
+ven8 en8_source 0 pulse(0 {vdd} 100.3n 0.2n 0.2n 49.8n 200n)
+ven15 en15_source 0 pulse(0 {vdd} 125.3n 0.2n 0.2n 24.8n 200n)
+xen8 en8_source 0 0 vdd vdd en8 sky130_fd_sc_hd__buf_1
+xen15 en15_source 0 0 vdd vdd en15 sky130_fd_sc_hd__buf_1
+xdrivers 0 0 0 0 0 0 0 0 en8 0 0 0 0 0 0 en15 vdd 0
++ s1 s1b o1 o1b p1 p1b s2 s2b o2 o2b p2 p2b s3 s3b ox oxb oc ocb p3 p3b
++ rx rxb rc rcb rd rdb in inb pk pkb strobe rst rstb drivers
 
-xdut cmp vdd 0 strobe q cmp
+xdut cmp vdd 0 strobe q rst rstb cmp
 cq q 0 10f
 
 * reset the sr latch

@@ -33,7 +33,7 @@ vcmp CMP VSS pwl(0 0.9 {10*phase} 0.9 {10*phase+1n} 0.7)
 * switch drivers, as in the converter
 xdrivers en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 VDD VSS
 + S1 S1B O1 O1B P1 P1B S2 S2B O2 O2B P2 P2B S3 S3B OX OXB OC OCB P3 P3B
-+ RX RXB RC RCB RD RDB IN INB PK PKB STROBE drivers
++ RX RXB RC RCB RD RDB IN INB PK PKB STROBE RST RSTB drivers
 
 * enables from the reset state, typed out by scripts/doubling_drives.tcl
 ven0 en0_source VSS pwl(0 {vdd} {2*phase+0.3n} {vdd} {2*phase+0.5n} 0 {5*phase+0.3n} 0 {5*phase+0.5n} {vdd} {6*phase+0.3n} {vdd} {6*phase+0.5n} 0)

@@ -11,7 +11,7 @@ vsense iref_src iref_pin 0
 * output and parked nodes
 vbus bus 0 0.75
 vcmp cmp 0 0.7
-vpark parkp 0 1.1
+vpark park 0 0.65
 vibias ibias 0 1.0
 
 * steering, RX closed first
@@ -22,7 +22,7 @@ vrcb rcb 0 {vdd}
 vrd rd 0 0
 vrdb rdb 0 {vdd}
 
-xdut iref_pin bus cmp parkp ibias vdd 0 rx rxb rc rcb rd rdb iref
+xdut iref_pin bus cmp park ibias vdd 0 rx rxb rc rcb rd rdb iref
 
 * each operating point starts with only the const plot left, so a point that fails
 * leaves its figure empty instead of repeating the last one

@@ -22,7 +22,7 @@ rref IREF VSS 100meg
 
 * blocks as in the top, with its wire loads; the comparator is left out and CMP held at its trip level
 xcore BUS CMP PARKP PARKN VDD VSS VBP VBPC VBN VBNC S1 S1B O1 O1B P1 P1B S2 S2B O2 O2B P2 P2B S3 S3B OX OXB OC OCB P3 P3B core
-xiref IREF BUS CMP PARKP IBIAS VDD VSS RX RXB RC RCB RD RDB iref
+xiref IREF BUS CMP PARKN IBIAS VDD VSS RX RXB RC RCB RD RDB iref
 xbias IBIAS VDD VSS VBP VBPC VBN VBNC bias
 xpark IIN BUS PARKC PARKN PARKP VBP VBPC VBN VBNC VDD VSS IN INB PK PKB park
 cbus BUS VSS 30f
@@ -31,7 +31,7 @@ vcmp CMP VSS 0.7
 
 xdrivers en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 VDD VSS
 + S1 S1B O1 O1B P1 P1B S2 S2B O2 O2B P2 P2B S3 S3B OX OXB OC OCB P3 P3B
-+ RX RXB RC RCB RD RDB IN INB PK PKB STROBE drivers
++ RX RXB RC RCB RD RDB IN INB PK PKB STROBE RST RSTB drivers
 
 * enables: S1 O1 P1 S2 O2 P2 S3 OX OC P3 RX RC RD IN PK STROBE, set in the control section
 ven0 en0 VSS 0
@@ -73,7 +73,7 @@ set num_threads=1
 * each case: the hold-node noise from 3 MHz to 100 GHz with every device's share written to a file,
 * then the band from 1 kHz to 3 MHz, which the memory cancels between sampling and reading
 
-* write: s/h1 and s/h2 sample 20 uA from the bench, s/h3 samples its own bias, iref on parkp, column on parkc
+* write: s/h1 and s/h2 sample 20 uA from the bench, s/h3 samples its own bias, iref on parkn, column on parkc
 foreach source ven0 ven1 ven3 ven4 ven6 ven12 ven14
   alter @$source[dc] = $&supply
 end

@@ -53,7 +53,7 @@ vsense sense BUS 0
 .include "cells/drivers.spice"
 xdrivers en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 VDD VSS
 + S1 S1B O1 O1B P1 P1B S2 S2B O2 O2B P2 P2B S3 S3B OX OXB OC OCB P3 P3B
-+ RX RXB RC RCB RD RDB IN INB PK PKB STROBE drivers
++ RX RXB RC RCB RD RDB IN INB PK PKB STROBE RST RSTB drivers
 
 * enables through kit buffers, as from the sequencer's flops
 * the memory under test stops sampling at ts and stays on the bus, the others sample from their park loads

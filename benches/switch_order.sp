@@ -69,7 +69,7 @@ xen15 en15_r 0 0 vdd vdd en15 sky130_fd_sc_hd__buf_1
 * drivers
 xdrivers en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 vdd 0
 + s1 s1b o1 o1b p1 p1b s2 s2b o2 o2b p2 p2b s3 s3b ox oxb oc ocb p3 p3b
-+ rx rxb rc rcb rd rdb in inb pk pkb strobe drivers
++ rx rxb rc rcb rd rdb in inb pk pkb strobe rst rstb drivers
 
 .control
 set num_threads=1

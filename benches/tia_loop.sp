@@ -4,19 +4,20 @@ comparator transimpedance stage, loop gain by double injection
 vdd vdd 0 {vdd}
 
 * a whole comparator is placed so that the cell file, with its stage subcircuits, is loaded
-xwhole spare vdd 0 0 qspare cmp
-cspare spare 0 45f
+xwhole spare vdd 0 0 qspare 0 vdd cmp
+cspare spare 0 125f
 
+* stage out of reset, as from its release to the strobe
 xbias pbias vdd 0 cmp_bias
-xtia gate fb out pbias vdd 0 cmp_tia
+xtia gate fb out pbias vdd 0 0 vdd cmp_tia
 
 * loop broken at the input gate by a series voltage and a shunt current injection, both zero at dc
 vinj gate fb dc 0 ac 0
 iinj 0 fb dc 0 ac 0
 
-* cmp loads: wire, s/h3 and iref output capacitance estimate, 1 GOhm source
+* cmp loads in place: wire, and s/h3's and the mirror's outputs as the replica input carries them, 1 GOhm source
 cwire fb 0 15f
-cload fb 0 30f
+cload fb 0 110f
 rsource fb 0 1g
 
 * latch input device on the stage output

@@ -1,11 +1,13 @@
-.subckt cmp CMP VDD VSS STROBE Q
+.subckt cmp CMP VDD VSS STROBE Q RST RSTB
 
-* transimpedance stage and its zero-current replica
+* transimpedance stage and its zero-current replica, both held in reset by RST until the steering has settled
 xbias pbias VDD VSS cmp_bias
-xtia CMP CMP out pbias VDD VSS cmp_tia
-xreplica rin rin ref pbias VDD VSS cmp_tia
-* the replica input carries the expected CMP load so that latch kickback recovers alike on both sides
-xcr rin VSS sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ about 45 fF, the expected load on CMP
+xtia CMP CMP out pbias VDD VSS RST RSTB cmp_tia
+xreplica rin rin ref pbias VDD VSS RST RSTB cmp_tia
+* the replica input carries the load that S/H3's output and the mirror's put on CMP in the compare phase, so
+* that both stages leave reset and recover from the latch kick alike. At 45 fF the nominal trip sat 10 nA
+* below zero in place
+xcr rin VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 $ about 125 fF, the drawn core's and mirror's load on CMP
 
 * strobe buffer
 xmsn strobeb STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the load on STROBE low
@@ -64,10 +66,16 @@ xrb PBIAS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=296                        
 xmpb PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ lvt keeps the bias alive at 1.62 V
 .ends
 
-.subckt cmp_tia GATE FB OUT PBIAS VDD VSS
+.subckt cmp_tia GATE FB OUT PBIAS VDD VSS RST RSTB
 xmpl OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ 16 uA load, four times the bias, fast enough to recover from the steering kick within the phase
 xmin OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ vgs near 0.7 V at 16 uA sets the trip point, short because a longer gate on CMP slows recovery
 xrf OUT FB VSS sky130_fd_pr__res_high_po w=0.35 l=1077                                       $ 1 MOhm sets the transimpedance near zero, short because its own capacitance slows recovery
 xmcn VDD OUT FB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ sources current into CMP when OUT rises, narrow for little OUT to CMP capacitance
 xmcp FB FB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ sinks from CMP when OUT falls, holds CMP within 0.1 V at 12 uA, W5 let the stage overshoot after the steering kick
+
+* reset switch across the feedback resistor
+* the steering joins CMP to nodes up to 0.8 V away, and through 1 MOhm the stage takes longer than the half
+* phase to clear that charge. Shorted, the stage is a diode of about 4 kOhm that clears it within a few ns
+xrn OUT RST FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least size, little charge left on release
+xrp OUT RSTB FB VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least size, its charge partly cancels xrn's
 .ends

@@ -1,6 +1,6 @@
 .subckt drivers EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 VDD VSS
 + S1 S1B O1 O1B P1 P1B S2 S2B O2 O2B P2 P2B S3 S3B OX OXB OC OCB P3 P3B
-+ RX RXB RC RCB RD RDB IN INB PK PKB STROBE
++ RX RXB RC RCB RD RDB IN INB PK PKB STROBE RST RSTB
 
 * gate switches
 * each opens as soon as its enable falls and closes one clkdlybuf4s50 after it rises, so a memory
@@ -90,8 +90,20 @@ xthird14 pk_2 VSS VSS VDD VDD pk_3 sky130_fd_sc_hd__clkdlybuf4s50_1 $ as in the 
 xnor14 pk_1 pk_3 VSS VSS VDD VDD PKB sky130_fd_sc_hd__nor2_1 $ as in the first channel
 xinv14 PKB VSS VSS VDD VDD PK sky130_fd_sc_hd__inv_2 $ as in the first channel
 
-* strobe
-xbuf15 EN15 VSS VSS VDD VDD STROBE sky130_fd_sc_hd__buf_2 $ buffered only, the latch times itself from this edge
+* comparator reset and strobe
+* the stage leaves reset one rc delay after the compare enable rises, and the strobe follows its enable
+* through an equal rc delay, so the stage has the 25 ns from its release to the strobe that the half phase
+* gives. A poly resistor into a mim capacitor takes 9.4, 13.4 and 7.1 ns at tt, ss_cold and ff_hot, where
+* kit delay cells spread by 2.6 times, and twenty of them a side doubled the offset bench's run time
+xreleaser EN8 release_rc VSS sky130_fd_pr__res_high_po w=0.35 l=500 $ about 470 kOhm with its own capacitance
+xreleasec release_rc VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 18 fF, long enough at ff_hot for the steering to settle
+xreleaseb release_rc VSS VSS VDD VDD release sky130_fd_sc_hd__buf_1 $ squares the slow edge
+xresetnand EN8 release VSS VSS VDD VDD RST sky130_fd_sc_hd__nand2_1 $ resets at once when the enable falls
+xresetinv RST VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_1 $ two least-size gates and 10 fF
+xstrober EN15 strobe_rc VSS sky130_fd_pr__res_high_po w=0.35 l=500 $ as xreleaser
+xstrobec strobe_rc VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as xreleasec
+xstrobeb strobe_rc VSS VSS VDD VDD strobe_late sky130_fd_sc_hd__buf_1 $ as xreleaseb
+xbuf15 strobe_late VSS VSS VDD VDD STROBE sky130_fd_sc_hd__buf_2 $ the latch times itself from this edge
 
 * wire-load estimates
 cwire_s1 S1 VSS 10f
@@ -125,5 +137,7 @@ cwire_inb INB VSS 10f
 cwire_pk PK VSS 10f
 cwire_pkb PKB VSS 10f
 cwire_strobe STROBE VSS 10f
+cwire_rst RST VSS 10f
+cwire_rstb RSTB VSS 10f
 
 .ends

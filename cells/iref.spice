@@ -1,5 +1,5 @@
 
-.subckt iref IREF BUS CMP PARKP IBIAS VDD VSS RX RXB RC RCB RD RDB
+.subckt iref IREF BUS CMP PARK IBIAS VDD VSS RX RXB RC RCB RD RDB
 
 * input leg
 * the drop across xrc lifts the cascode gates above the mirror gate so that the stacks stay saturated
@@ -28,12 +28,12 @@ xm5c n5b g n5c VSS sky130_fd_pr__nfet_01v8 w=16.5 l=9.9 ad=4.785 as=4.785 pd=33.
 xm5d n5c g VSS VSS sky130_fd_pr__nfet_01v8 w=16.5 l=9.9 ad=4.785 as=4.785 pd=33.58 ps=33.58      $ half of xm1d
 xm6 IBIAS IREF x5 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58     $ as xm3
 
-* steering to BUS, CMP and PARKP
+* steering to BUS, CMP and the park node
 xsxn out RX BUS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ lvt pair conducts at mid-rail at 1.62 V
 xsxp out RXB BUS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ lvt, l at its least for the lvt pmos
 xscn out RC CMP VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsxn
 xscp out RCB CMP VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsxp
-xsdn out RD PARKP VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsxn
-xsdp out RDB PARKP VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsxp
+xsdn out RD PARK VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsxn
+xsdp out RDB PARK VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsxp
 
 .ends

@@ -11,12 +11,12 @@ xcj parkc_source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.2
 xcjc PARKC VBPC parkc_source VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit cascode
 xcm PARKC PARKC VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the memory transistor of mem_n
 
-* parkn, sinks a parked s/h3 at the residue-phase bus level
-xnj parkn_source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 uA standing, four units
-xnjc PARKN VBPC parkn_source VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit cascode
+* parkn, holds the parked iref output 20 to 45 mV below the comparator's input level, and a parked s/h3
+xnj parkn_source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 uA standing, eight units, so 6 uA are left with the mirror's 10 uA parked
+xnjc PARKN VBPC parkn_source VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ unit cascode
 xnm PARKN PARKN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of the mem_n memory transistor
 
-* parkp, sources a parked s/h1, s/h2 or the iref output at the sampling-phase bus level
+* parkp, sources a parked s/h1 or s/h2 at the sampling-phase bus level
 xpj parkp_source VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 uA standing, four units
 xpjc PARKP VBNC parkp_source VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit cascode
 xpm PARKP PARKP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of the mem_p memory transistor

@@ -16,9 +16,9 @@ namespace eval model {
     variable doubling_inputs {0.5u 9.5u}
     variable doubling_step 0.5n
 
-    # the offset bench's window, narrowed from 40 nA to a third of its run: the nominal sample trips
-    # within 1 nA of zero at tt, ss_cold and ff_hot
-    variable offset_span 12n
+    # the offset bench's search window, half its own: the nominal sample trips within 6 nA of zero in
+    # place at tt, ss_cold and ff_hot, and the seven frames then resolve 0.5 nA
+    variable offset_span 32n
 
     # 4 MOhm a memory, 25 times below the specification's least output resistance
     variable conductance_limit 250e-9
@@ -27,7 +27,7 @@ namespace eval model {
 }
 
 # run deck in the order of signoff's own run.sp: title, header, netlist, overrides, then the bench's body
-# without its title, cell includes and .end. ngspice keeps the last definition of a parameter, so the
+# without its title, library cell includes and .end. ngspice keeps the last definition of a parameter, so the
 # overrides are repeated after the body's own .param lines, as signoff does
 proc model::deck {bench title header netlist overrides} {
     variable root
@@ -43,6 +43,11 @@ proc model::deck {bench title header netlist overrides} {
     }
     set text "$title\n.include $header\n.include $netlist\n$params"
     foreach line $lines {
+        # the top cell is no library cell, so it stays, from the project's own tree
+        if {[regexp -nocase {^\s*\.include\s+"?cells/haicur\.spice"?\s*$} $line]} {
+            append text ".include [file join $root cells haicur.spice]\n"
+            continue
+        }
         if {[regexp -nocase {^\s*\.include\s+"?cells/} $line]} { continue }
         if {[regexp -nocase {^\s*\.end\s*$} $line]} { break }
         append text $line\n

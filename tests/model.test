@@ -127,6 +127,11 @@ echo twice_a = 1e-6
 .param iin=0.5u passes=1
 .end
 }
+# the top cell is no library cell, so its include stays, from the project's tree
+test deck-top-cell {} -body {
+    set text [model::deck tests/cases/model_deck_top.sp "title" /h.spice /n.spice {}]
+    list [string match "*.include [file join $model::root cells haicur.spice]\n*" $text] [string match *core.spice* $text]
+} -result {1 0}
 test deck-missing {} -body { model::deck tests/cases/absent.sp t /h /n {} } -returnCodes error -match glob -result {no bench deck at*}
 
 # parameter file round trip
