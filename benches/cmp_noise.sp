@@ -15,7 +15,7 @@ rsource cmp 0 1g
 cwire cmp 0 15f
 cload cmp 0 110f
 
-xdut cmp vdd 0 strobe q rst rstb cmp
+xdut cmp vdd 0 strobe q rst rstb park cmp
 
 .control
 * default solver, because KLU breaks .noise

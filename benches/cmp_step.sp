@@ -38,7 +38,7 @@ xdrivers 0 0 0 0 0 0 0 0 en8 0 0 0 0 0 0 en15 vdd 0
 + s1 s1b o1 o1b p1 p1b s2 s2b o2 o2b p2 p2b s3 s3b ox oxb oc ocb p3 p3b
 + rx rxb rc rcb rd rdb in inb pk pkb strobe rst rstb drivers
 
-xdut cmp vdd 0 strobe q rst rstb cmp
+xdut cmp vdd 0 strobe q rst rstb park cmp
 cq q 0 10f
 
 * reset the sr latch

@@ -22,7 +22,7 @@ rref IREF VSS 100meg
 
 * blocks as in the top, with its wire loads; the comparator is left out and CMP held at its trip level
 xcore BUS CMP PARKP PARKN VDD VSS VBP VBPC VBN VBNC S1 S1B O1 O1B P1 P1B S2 S2B O2 O2B P2 P2B S3 S3B OX OXB OC OCB P3 P3B core
-xiref IREF BUS CMP PARKN IBIAS VDD VSS RX RXB RC RCB RD RDB iref
+xiref IREF BUS CMP PARKP IBIAS VDD VSS RX RXB RC RCB RD RDB iref
 xbias IBIAS VDD VSS VBP VBPC VBN VBNC bias
 xpark IIN BUS PARKC PARKN PARKP VBP VBPC VBN VBNC VDD VSS IN INB PK PKB park
 cbus BUS VSS 30f
@@ -73,7 +73,7 @@ set num_threads=1
 * each case: the hold-node noise from 3 MHz to 100 GHz with every device's share written to a file,
 * then the band from 1 kHz to 3 MHz, which the memory cancels between sampling and reading
 
-* write: s/h1 and s/h2 sample 20 uA from the bench, s/h3 samples its own bias, iref on parkn, column on parkc
+* write: s/h1 and s/h2 sample 20 uA from the bench, s/h3 samples its own bias, iref on parkp, column on parkc
 foreach source ven0 ven1 ven3 ven4 ven6 ven12 ven14
   alter @$source[dc] = $&supply
 end

@@ -1,5 +1,5 @@
 comparator trip in place: the first compare of a frame, searched frame by frame
-.param iin=5u reference=10u period=50n span=128n
+.param iin=5u reference=10u period=50n span=64n
 .option num_threads=1 klu
 .include "cells/core.spice"
 .include "cells/haicur.spice"
@@ -70,11 +70,29 @@ set num_threads=1
 set xtrtol=7
 save v(q) v(xadc.CMP)
 
-* successive approximation on the net current 2 Iin - Iref: each frame halves the window, the column
-* carries half the trial, and Q at the end of C1 says on which side of the trip the trial lay
-let frames = 8
-let low = -span
-let high = span
+* the first frame runs at the nominal input and reads the net current 2 Iin - Iref before its strobe, so
+* that the search centres on the trip even where the memories copy with an error of hundreds of nA.
+* The stage has left reset by 0.42 of the phase at every corner
+let at = 6 * period - 2n
+stop when time > $&at
+let tstop = 41 * period
+tran 0.5n $&tstop
+delete all
+let net = @m.xadc.xcmp.xtia.xmcp.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xadc.xcmp.xtia.xmcn.msky130_fd_pr__nfet_01v8_lvt[id] - @r.xadc.xcmp.xtia.xrf.rbody[i]
+let from = 5.42 * period
+let to = 5.6 * period
+meas tran base avg net from=$&from to=$&to
+let centre = -base
+
+* a reading of a few hundred nA has settled only to about four fifths by then, so the window widens
+* by half the reading
+let reach = span + abs(base) / 2
+
+* successive approximation on the net current over the next seven frames: each halves the window, the
+* column carries half the trial, and Q at the end of C1 says on which side of the trip the trial lay
+let frames = 7
+let low = centre - reach
+let high = centre + reach
 let trial = vector(frames)
 let decision = vector(frames)
 let frame = 0
@@ -82,14 +100,9 @@ while frame < frames
   let trial[frame] = (low + high) / 2
   let column = iin + trial[frame] / 2
   alter iin dc = $&column
-  let at = (6 + 4 * frame) * period - 2n
+  let at = (10 + 4 * frame) * period - 2n
   stop when time > $&at
-  if frame = 0
-    let tstop = 41 * period
-    tran 0.5n $&tstop
-  else
-    resume
-  end
+  resume
   delete all
   let q_end = v(q)[length(v(q)) - 1]
   let decision[frame] = q_end gt half
@@ -113,17 +126,19 @@ let from = 40.6 * period
 let to = 40.96 * period
 meas tran net_a avg net from=$&from to=$&to
 meas tran vtrip avg v(xadc.CMP) from=$&from to=$&to
+let base_na = base * 1e9
 let found_na = found * 1e9
+echo base_na = $&base_na
 echo found_na = $&found_na
 print trial decision
 
 * the trip as the settled net current at which Q changes; a search that never changed its decision has
-* no trip inside the window and prints none, so the run fails
-if low > -span & high < span
+* no trip inside its window and prints none, so the run fails
+if low > centre - reach & high < centre + reach
   let offset_na = net_a * 1e9
   echo offset_na = $&offset_na
 else
-  echo no trip within the search window of +-$&span A
+  echo no trip within the search window of +-$&reach A about $&centre A
 end
 .endc
 .end

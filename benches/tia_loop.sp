@@ -4,7 +4,7 @@ comparator transimpedance stage, loop gain by double injection
 vdd vdd 0 {vdd}
 
 * a whole comparator is placed so that the cell file, with its stage subcircuits, is loaded
-xwhole spare vdd 0 0 qspare 0 vdd cmp
+xwhole spare vdd 0 0 qspare 0 vdd sparepark cmp
 cspare spare 0 125f
 
 * stage out of reset, as from its release to the strobe

@@ -1,4 +1,4 @@
-.subckt cmp CMP VDD VSS STROBE Q RST RSTB
+.subckt cmp CMP VDD VSS STROBE Q RST RSTB PARK
 
 * transimpedance stage and its zero-current replica, both held in reset by RST until the steering has settled
 xbias pbias VDD VSS cmp_bias
@@ -8,6 +8,11 @@ xreplica rin rin ref pbias VDD VSS RST RSTB cmp_tia
 * that both stages leave reset and recover from the latch kick alike. At 45 fF the nominal trip sat 10 nA
 * below zero in place
 xcr rin VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 $ about 125 fF, the drawn core's and mirror's load on CMP
+
+* park node for the iref mirror, a copy of the stage's load into a diode copy of its input device, so
+* that the parked mirror waits at CMP's level less about 40 mV for the 10 uA it takes
+xparkl PARK pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as the stage's load, 16 uA
+xparkd PARK PARK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the stage's input device
 
 * strobe buffer
 xmsn strobeb STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the load on STROBE low

@@ -11,9 +11,9 @@ xcj parkc_source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.2
 xcjc PARKC VBPC parkc_source VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit cascode
 xcm PARKC PARKC VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the memory transistor of mem_n
 
-* parkn, holds the parked iref output 20 to 45 mV below the comparator's input level, and a parked s/h3
-xnj parkn_source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 16 uA standing, eight units, so 6 uA are left with the mirror's 10 uA parked
-xnjc PARKN VBPC parkn_source VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ unit cascode
+* parkn, sinks a parked s/h3 at the residue-phase bus level
+xnj parkn_source VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 uA standing, four units
+xnjc PARKN VBPC parkn_source VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit cascode
 xnm PARKN PARKN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of the mem_n memory transistor
 
 * parkp, sources a parked s/h1 or s/h2 at the sampling-phase bus level

@@ -210,8 +210,13 @@ cases below were then rerun on the benches named.
      - Comparator offset reached -24.5 / +27.6 nA at 3 sigma at ff_hot.
      - high
      - A 16 uA transimpedance stage and a StrongARM latch with an
-       nfet_01v8_lvt input pair.
-     - offset row (30 samples, every corner), tia_pm, cmp_recovery
+       nfet_01v8_lvt input pair. In place the stage is held in reset while
+       the compare-phase steering settles, its replica carries CMP's load,
+       and the mirror parks near CMP's level (Design failures, Trip in
+       place).
+     - offset row (30 samples, every corner, measured in place on the drawn
+       core at the first compare of a frame), cmp_trip, codes_midscale,
+       tia_pm, cmp_recovery
    * - FC4
      - The Iref mirror's error was 0.6 % at 3 sigma.
      - high

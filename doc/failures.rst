@@ -442,6 +442,101 @@ Offset under mismatch at ff_hot
    ss_cold, so the comparator draws 36.7 uA at tt, not the 20 uA of the
    first budget.
 
+Trip in place
+   The offset bench had driven CMP from a staircase source of 1 GOhm and
+   45 fF that was never switched, so it never saw the steering at the start
+   of Cj. The offset bench now searches the trip in place: the top cell with
+   the drawn core, the first compare of a frame (reset state, one-period I1
+   and I2, S1, C1) repeated with the column current halving the window each
+   frame, and the trip read as the settled net current into the stage late in
+   a last, four-period C1. On the circuit as drawn it read -13.8, -37.2 and
+   -64.9 nA at tt, ss_cold and ff_hot, and -13.8 nA at tt with five-period
+   input phases and the 200 MOhm, 1 pF column. These and the trials below are
+   nominal runs with ``signoff sim`` on the extracted core, on copies of the
+   run folders where a trial changed the cells.
+
+   Three causes were traced from the waveforms of CMP, BUS, the stage output
+   and reference, the stage's own currents and the currents of the OC and
+   RC switches:
+
+   - A settled shift. With the strobe 425 ns into C1 the trip still read
+     -10.2 nA at tt. The replica's input carried 45 fF, the offset bench's
+     load, where S/H3's output and the mirror's put about 125 fF on CMP, so
+     the two inputs recovered differently from the latch's kick. With a
+     7.9 um MIM (about 125 fF) the same run read +0.8 nA.
+   - The stage's recovery. OC and RC close one delay cell before OX and RD
+     open, so BUS and S/H3's output at S/H3's sampling level (1.14, 0.80 and
+     1.48 V) and the mirror's output on PARKP join CMP at 0.68 V. CMP rose to
+     0.94 V at tt and the stage output fell to 0.15 V. A 10 fC step into CMP
+     in place moved it by 57 mV, so CMP carries about 175 fF there, and the
+     stage's loop crossed over at 15.8 MHz with 57.6 degrees (tia_loop bench
+     with that load) against 24.5 MHz with the bench's 45 fF. Through 1 MOhm
+     the stage clears a few fC only over tens of ns; at ss_cold the output
+     climbed back at 25 mV/ns and crossed the reference only after the
+     strobe. Twice and three times the stage current with a W4 L0.5 latch
+     pair read -22 and -59 nA at tt, because the recovery is set by the
+     feedback resistor and CMP's capacitance, not by the stage's current.
+   - The mirror. Parked on PARKP (1.19 V at tt, 1.6 V at ff_hot), its output
+     steps onto CMP, and through its cascode's gate-drain capacitance IREF
+     jumped 9 mV at ff_hot; its output current then moved by up to 150 nA
+     for about 10 ns.
+
+   Trials, nominal trip in nA at tt, ss_cold and ff_hot:
+
+   ==  ==============================================================  ======  =======  ======
+   ..  Change                                                          tt      ss_cold  ff_hot
+   ==  ==============================================================  ======  =======  ======
+   a   as drawn                                                        -13.8   -37.2    -64.9
+   b   replica input load 125 fF                                       -3.7    -33.1    -46.9
+   c   b, and the mirror parked on PARKN with 16 uA standing           +2.5    -56.1    -3.5
+   d   c, and both stages reset across the feedback resistor until     -4.5    +2.9     -0.5
+       8, 14 and 10 ns into C1 (ideal drive)
+   e   d released at 5.5, 10 and 6 ns                                  +4.5    -0.1     +13.5
+   f   d released at 11, 18 and 14 ns                                  -11.5   +4.9     -16.4
+   g   d, and the two inputs shorted until 1 ns before release         -6.6    +1.8     +13.4
+       (8, 14 and 5 ns)
+   h   c, and CMP steered to a diode copy of the stage until 10, 16    -7.3    +1.8     +2.0
+       and 7 ns, in place of the reset
+   i   c, and the strobe 10, 15 and 7.5 ns late, no reset              +12.6   +35.8    -0.3
+   j   d released by 20 kit delay cells, 28 at ff_hot (ss_cold with    -4.4    +2.7     +13.5
+       the VBNC MIMs below)
+   k   c, and reset release and strobe both late by 8.7, 16 and 6.2    -5.6    +0.8     -3.5
+       ns (ideal drive)
+   l   k with twenty kit delay cells for each                          -5.6    +1.0     -2.2
+   m   k with one rc delay for each (taken)                            -5.5    +0.65    -5.1
+   ==  ==============================================================  ======  =======  ======
+
+   With a fixed release time the trip fell by about 3.6 nA for each ns of
+   later release at tt and at ff_hot, so no delay cell chain, whose delay
+   spreads 2.6 times from ff_hot to ss_cold, served all three corners (j:
+   ff_hot needed 32 cells). Trial h was steady against the release time but
+   spread with a sigma of 14.5 nA over eight mismatch samples at tt, the
+   copy's threshold mismatch against the stage, against 6.2 nA for b. Four
+   more 30 x 30 um MIMs on VBNC moved h at tt from -7.3 to -4.5 nA, and d at
+   ff_hot by +15 nA, and were not kept; opening OX and RD one delay cell
+   earlier read -94 nA at ss_cold without the reset.
+
+   Trial m was taken. Both stages are held in reset, the feedback resistor
+   shorted, until a poly resistor into a MIM has delayed the compare enable,
+   and the strobe follows its enable through an equal delay (9.4, 13.4 and
+   7.1 ns at tt, ss_cold and ff_hot), so the stage always has the 25 ns of
+   half a phase from its release to the strobe. The replica input carries
+   125 fF, and the mirror parks on PARKN, whose standing source went from 8
+   to 16 uA. On the trial's circuit, 30 mismatch samples read 3-sigma bounds
+   of -7.2 / +9.2 nA at ss_cold and -18.9 / +11.9 nA at ff_hot, and 29 of 30
+   at tt with trial l read a mean of -4.0 nA and a sigma of 3.1 nA (one
+   sample lay outside that bench's window of 64 nA, which is now 128 nA).
+   The bench takes about 60 s a run against 17 s for the staircase bench;
+   twenty kit delay cells a side had taken it to 125 s.
+
+   The adc bench reads the residue before the strobe now, in 0.42 to 0.60
+   of C8, because the latch's kick after a strobe at 0.65 of the phase (0.8
+   in a fast frame) reaches past the end of C8. The fast frame at 9.8 uA
+   now decides 1 eight times and ends with a residue of 2.03 Iref, just
+   past the post script's check, so that run prints no code; its input
+   phases store 132 and 341 nA too much there ("Fast frame"), which takes
+   the input above Iref. The stretch row is not gated.
+
 Iref mirror
 -----------
 

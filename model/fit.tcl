@@ -16,8 +16,8 @@ namespace eval model {
     variable doubling_inputs {0.5u 9.5u}
     variable doubling_step 0.5n
 
-    # the offset bench's search window, half its own: the nominal sample trips within 6 nA of zero in
-    # place at tt, ss_cold and ff_hot, and the seven frames then resolve 0.5 nA
+    # the offset bench's search window about its first frame's reading, half its own: the nominal sample
+    # trips within 7 nA of zero in place at tt, ss_cold and ff_hot, and seven frames resolve 0.5 nA
     variable offset_span 32n
 
     # 4 MOhm a memory, 25 times below the specification's least output resistance

@@ -2,8 +2,9 @@
 # enables change 0.3 ns after each clock edge, the sequencer's clock-to-output time, and reach
 # the drivers cell through a kit buffer as they would from the sequencer's flops
 
-# the reset state for two periods, then eight searched frames of I1, I2, S1 and C1, each input phase one
-# period long as in the fast frame, then a last frame whose C1 lasts four periods with no strobe
+# the reset state for two periods, then eight frames of I1, I2, S1 and C1, the first at the nominal input
+# and seven searched, each input phase one period long as in the fast frame, then a last frame whose C1
+# lasts four periods with no strobe
 set searched 8
 set phases {{{S1 O1 P2 S3 RD PK} 2}}
 for {set frame 0} {$frame < $searched} {incr frame} {
