@@ -9,9 +9,11 @@ xreplica rin rin ref pbias VDD VSS RST RSTB cmp_tia
 * below zero in place
 xcr rin VSS sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 $ about 125 fF, the drawn core's and mirror's load on CMP
 
-* park node for the iref mirror, a copy of the stage's load into a diode copy of its input device, so
-* that the parked mirror waits at CMP's level less about 40 mV for the 10 uA it takes
-xparkl PARK pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as the stage's load, 16 uA
+* park node for the iref mirror, a copy of the stage's load into a diode copy of its input device, so that
+* the parked mirror, taking 10 uA, waits 40 to 100 mV below CMP's level. The stage's 10.9 uA at ss_cold
+* leaves the diode 0.9 uA there. A load half as wide again put the node 3.5 mV above CMP at ff_hot and
+* moved the trip there from -5.5 to -11.4 nA
+xparkl PARK pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as the stage's load, 16 uA at tt
 xparkd PARK PARK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the stage's input device
 
 * strobe buffer
