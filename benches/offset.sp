@@ -23,37 +23,37 @@ xadc IIN IREF VDD VSS en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en1
 xqload q VSS VSS VDD VDD q_load sky130_fd_sc_hd__buf_1
 
 * enables, typed out by scripts/offset_drives.tcl
-ven0 en0_source VSS pwl(0 {vdd} {3*period+0.3n} {vdd} {3*period+0.5n} 0 {6*period+0.3n} 0 {6*period+0.5n} {vdd} {7*period+0.3n} {vdd} {7*period+0.5n} 0 {10*period+0.3n} 0 {10*period+0.5n} {vdd} {11*period+0.3n} {vdd} {11*period+0.5n} 0 {14*period+0.3n} 0 {14*period+0.5n} {vdd} {15*period+0.3n} {vdd} {15*period+0.5n} 0 {18*period+0.3n} 0 {18*period+0.5n} {vdd} {19*period+0.3n} {vdd} {19*period+0.5n} 0 {22*period+0.3n} 0 {22*period+0.5n} {vdd} {23*period+0.3n} {vdd} {23*period+0.5n} 0 {26*period+0.3n} 0 {26*period+0.5n} {vdd} {27*period+0.3n} {vdd} {27*period+0.5n} 0 {30*period+0.3n} 0 {30*period+0.5n} {vdd} {31*period+0.3n} {vdd} {31*period+0.5n} 0 {34*period+0.3n} 0 {34*period+0.5n} {vdd} {35*period+0.3n} {vdd} {35*period+0.5n} 0)
+ven0 en0_source VSS pwl(0 {vdd} {3*period+0.3n} {vdd} {3*period+0.5n} 0 {7*period+0.3n} 0 {7*period+0.5n} {vdd} {8*period+0.3n} {vdd} {8*period+0.5n} 0 {11*period+0.3n} 0 {11*period+0.5n} {vdd} {12*period+0.3n} {vdd} {12*period+0.5n} 0 {15*period+0.3n} 0 {15*period+0.5n} {vdd} {16*period+0.3n} {vdd} {16*period+0.5n} 0 {19*period+0.3n} 0 {19*period+0.5n} {vdd} {20*period+0.3n} {vdd} {20*period+0.5n} 0 {23*period+0.3n} 0 {23*period+0.5n} {vdd} {24*period+0.3n} {vdd} {24*period+0.5n} 0 {27*period+0.3n} 0 {27*period+0.5n} {vdd} {28*period+0.3n} {vdd} {28*period+0.5n} 0 {31*period+0.3n} 0 {31*period+0.5n} {vdd} {32*period+0.3n} {vdd} {32*period+0.5n} 0 {35*period+0.3n} 0 {35*period+0.5n} {vdd} {36*period+0.3n} {vdd} {36*period+0.5n} 0)
 xen0 en0_source VSS VSS VDD VDD en0 sky130_fd_sc_hd__buf_1
-ven1 en1_source VSS pwl(0 {vdd} {3*period+0.3n} {vdd} {3*period+0.5n} 0 {4*period+0.3n} 0 {4*period+0.5n} {vdd} {5*period+0.3n} {vdd} {5*period+0.5n} 0 {6*period+0.3n} 0 {6*period+0.5n} {vdd} {7*period+0.3n} {vdd} {7*period+0.5n} 0 {8*period+0.3n} 0 {8*period+0.5n} {vdd} {9*period+0.3n} {vdd} {9*period+0.5n} 0 {10*period+0.3n} 0 {10*period+0.5n} {vdd} {11*period+0.3n} {vdd} {11*period+0.5n} 0 {12*period+0.3n} 0 {12*period+0.5n} {vdd} {13*period+0.3n} {vdd} {13*period+0.5n} 0 {14*period+0.3n} 0 {14*period+0.5n} {vdd} {15*period+0.3n} {vdd} {15*period+0.5n} 0 {16*period+0.3n} 0 {16*period+0.5n} {vdd} {17*period+0.3n} {vdd} {17*period+0.5n} 0 {18*period+0.3n} 0 {18*period+0.5n} {vdd} {19*period+0.3n} {vdd} {19*period+0.5n} 0 {20*period+0.3n} 0 {20*period+0.5n} {vdd} {21*period+0.3n} {vdd} {21*period+0.5n} 0 {22*period+0.3n} 0 {22*period+0.5n} {vdd} {23*period+0.3n} {vdd} {23*period+0.5n} 0 {24*period+0.3n} 0 {24*period+0.5n} {vdd} {25*period+0.3n} {vdd} {25*period+0.5n} 0 {26*period+0.3n} 0 {26*period+0.5n} {vdd} {27*period+0.3n} {vdd} {27*period+0.5n} 0 {28*period+0.3n} 0 {28*period+0.5n} {vdd} {29*period+0.3n} {vdd} {29*period+0.5n} 0 {30*period+0.3n} 0 {30*period+0.5n} {vdd} {31*period+0.3n} {vdd} {31*period+0.5n} 0 {32*period+0.3n} 0 {32*period+0.5n} {vdd} {33*period+0.3n} {vdd} {33*period+0.5n} 0 {34*period+0.3n} 0 {34*period+0.5n} {vdd} {35*period+0.3n} {vdd} {35*period+0.5n} 0 {36*period+0.3n} 0 {36*period+0.5n} {vdd} {37*period+0.3n} {vdd} {37*period+0.5n} 0)
+ven1 en1_source VSS pwl(0 {vdd} {3*period+0.3n} {vdd} {3*period+0.5n} 0 {4*period+0.3n} 0 {4*period+0.5n} {vdd} {5*period+0.3n} {vdd} {5*period+0.5n} 0 {7*period+0.3n} 0 {7*period+0.5n} {vdd} {8*period+0.3n} {vdd} {8*period+0.5n} 0 {9*period+0.3n} 0 {9*period+0.5n} {vdd} {10*period+0.3n} {vdd} {10*period+0.5n} 0 {11*period+0.3n} 0 {11*period+0.5n} {vdd} {12*period+0.3n} {vdd} {12*period+0.5n} 0 {13*period+0.3n} 0 {13*period+0.5n} {vdd} {14*period+0.3n} {vdd} {14*period+0.5n} 0 {15*period+0.3n} 0 {15*period+0.5n} {vdd} {16*period+0.3n} {vdd} {16*period+0.5n} 0 {17*period+0.3n} 0 {17*period+0.5n} {vdd} {18*period+0.3n} {vdd} {18*period+0.5n} 0 {19*period+0.3n} 0 {19*period+0.5n} {vdd} {20*period+0.3n} {vdd} {20*period+0.5n} 0 {21*period+0.3n} 0 {21*period+0.5n} {vdd} {22*period+0.3n} {vdd} {22*period+0.5n} 0 {23*period+0.3n} 0 {23*period+0.5n} {vdd} {24*period+0.3n} {vdd} {24*period+0.5n} 0 {25*period+0.3n} 0 {25*period+0.5n} {vdd} {26*period+0.3n} {vdd} {26*period+0.5n} 0 {27*period+0.3n} 0 {27*period+0.5n} {vdd} {28*period+0.3n} {vdd} {28*period+0.5n} 0 {29*period+0.3n} 0 {29*period+0.5n} {vdd} {30*period+0.3n} {vdd} {30*period+0.5n} 0 {31*period+0.3n} 0 {31*period+0.5n} {vdd} {32*period+0.3n} {vdd} {32*period+0.5n} 0 {33*period+0.3n} 0 {33*period+0.5n} {vdd} {34*period+0.3n} {vdd} {34*period+0.5n} 0 {35*period+0.3n} 0 {35*period+0.5n} {vdd} {36*period+0.3n} {vdd} {36*period+0.5n} 0 {37*period+0.3n} 0 {37*period+0.5n} {vdd} {38*period+0.3n} {vdd} {38*period+0.5n} 0)
 xen1 en1_source VSS VSS VDD VDD en1 sky130_fd_sc_hd__buf_1
-ven2 en2_source VSS pwl(0 0 {3*period+0.3n} 0 {3*period+0.5n} {vdd} {4*period+0.3n} {vdd} {4*period+0.5n} 0 {5*period+0.3n} 0 {5*period+0.5n} {vdd} {6*period+0.3n} {vdd} {6*period+0.5n} 0 {7*period+0.3n} 0 {7*period+0.5n} {vdd} {8*period+0.3n} {vdd} {8*period+0.5n} 0 {9*period+0.3n} 0 {9*period+0.5n} {vdd} {10*period+0.3n} {vdd} {10*period+0.5n} 0 {11*period+0.3n} 0 {11*period+0.5n} {vdd} {12*period+0.3n} {vdd} {12*period+0.5n} 0 {13*period+0.3n} 0 {13*period+0.5n} {vdd} {14*period+0.3n} {vdd} {14*period+0.5n} 0 {15*period+0.3n} 0 {15*period+0.5n} {vdd} {16*period+0.3n} {vdd} {16*period+0.5n} 0 {17*period+0.3n} 0 {17*period+0.5n} {vdd} {18*period+0.3n} {vdd} {18*period+0.5n} 0 {19*period+0.3n} 0 {19*period+0.5n} {vdd} {20*period+0.3n} {vdd} {20*period+0.5n} 0 {21*period+0.3n} 0 {21*period+0.5n} {vdd} {22*period+0.3n} {vdd} {22*period+0.5n} 0 {23*period+0.3n} 0 {23*period+0.5n} {vdd} {24*period+0.3n} {vdd} {24*period+0.5n} 0 {25*period+0.3n} 0 {25*period+0.5n} {vdd} {26*period+0.3n} {vdd} {26*period+0.5n} 0 {27*period+0.3n} 0 {27*period+0.5n} {vdd} {28*period+0.3n} {vdd} {28*period+0.5n} 0 {29*period+0.3n} 0 {29*period+0.5n} {vdd} {30*period+0.3n} {vdd} {30*period+0.5n} 0 {31*period+0.3n} 0 {31*period+0.5n} {vdd} {32*period+0.3n} {vdd} {32*period+0.5n} 0 {33*period+0.3n} 0 {33*period+0.5n} {vdd} {34*period+0.3n} {vdd} {34*period+0.5n} 0 {35*period+0.3n} 0 {35*period+0.5n} {vdd} {36*period+0.3n} {vdd} {36*period+0.5n} 0 {37*period+0.3n} 0 {37*period+0.5n} {vdd})
+ven2 en2_source VSS pwl(0 0 {3*period+0.3n} 0 {3*period+0.5n} {vdd} {4*period+0.3n} {vdd} {4*period+0.5n} 0 {5*period+0.3n} 0 {5*period+0.5n} {vdd} {7*period+0.3n} {vdd} {7*period+0.5n} 0 {8*period+0.3n} 0 {8*period+0.5n} {vdd} {9*period+0.3n} {vdd} {9*period+0.5n} 0 {10*period+0.3n} 0 {10*period+0.5n} {vdd} {11*period+0.3n} {vdd} {11*period+0.5n} 0 {12*period+0.3n} 0 {12*period+0.5n} {vdd} {13*period+0.3n} {vdd} {13*period+0.5n} 0 {14*period+0.3n} 0 {14*period+0.5n} {vdd} {15*period+0.3n} {vdd} {15*period+0.5n} 0 {16*period+0.3n} 0 {16*period+0.5n} {vdd} {17*period+0.3n} {vdd} {17*period+0.5n} 0 {18*period+0.3n} 0 {18*period+0.5n} {vdd} {19*period+0.3n} {vdd} {19*period+0.5n} 0 {20*period+0.3n} 0 {20*period+0.5n} {vdd} {21*period+0.3n} {vdd} {21*period+0.5n} 0 {22*period+0.3n} 0 {22*period+0.5n} {vdd} {23*period+0.3n} {vdd} {23*period+0.5n} 0 {24*period+0.3n} 0 {24*period+0.5n} {vdd} {25*period+0.3n} {vdd} {25*period+0.5n} 0 {26*period+0.3n} 0 {26*period+0.5n} {vdd} {27*period+0.3n} {vdd} {27*period+0.5n} 0 {28*period+0.3n} 0 {28*period+0.5n} {vdd} {29*period+0.3n} {vdd} {29*period+0.5n} 0 {30*period+0.3n} 0 {30*period+0.5n} {vdd} {31*period+0.3n} {vdd} {31*period+0.5n} 0 {32*period+0.3n} 0 {32*period+0.5n} {vdd} {33*period+0.3n} {vdd} {33*period+0.5n} 0 {34*period+0.3n} 0 {34*period+0.5n} {vdd} {35*period+0.3n} {vdd} {35*period+0.5n} 0 {36*period+0.3n} 0 {36*period+0.5n} {vdd} {37*period+0.3n} {vdd} {37*period+0.5n} 0 {38*period+0.3n} 0 {38*period+0.5n} {vdd})
 xen2 en2_source VSS VSS VDD VDD en2 sky130_fd_sc_hd__buf_1
-ven3 en3_source VSS pwl(0 0 {3*period+0.3n} 0 {3*period+0.5n} {vdd} {4*period+0.3n} {vdd} {4*period+0.5n} 0 {7*period+0.3n} 0 {7*period+0.5n} {vdd} {8*period+0.3n} {vdd} {8*period+0.5n} 0 {11*period+0.3n} 0 {11*period+0.5n} {vdd} {12*period+0.3n} {vdd} {12*period+0.5n} 0 {15*period+0.3n} 0 {15*period+0.5n} {vdd} {16*period+0.3n} {vdd} {16*period+0.5n} 0 {19*period+0.3n} 0 {19*period+0.5n} {vdd} {20*period+0.3n} {vdd} {20*period+0.5n} 0 {23*period+0.3n} 0 {23*period+0.5n} {vdd} {24*period+0.3n} {vdd} {24*period+0.5n} 0 {27*period+0.3n} 0 {27*period+0.5n} {vdd} {28*period+0.3n} {vdd} {28*period+0.5n} 0 {31*period+0.3n} 0 {31*period+0.5n} {vdd} {32*period+0.3n} {vdd} {32*period+0.5n} 0 {35*period+0.3n} 0 {35*period+0.5n} {vdd} {36*period+0.3n} {vdd} {36*period+0.5n} 0)
+ven3 en3_source VSS pwl(0 0 {3*period+0.3n} 0 {3*period+0.5n} {vdd} {4*period+0.3n} {vdd} {4*period+0.5n} 0 {8*period+0.3n} 0 {8*period+0.5n} {vdd} {9*period+0.3n} {vdd} {9*period+0.5n} 0 {12*period+0.3n} 0 {12*period+0.5n} {vdd} {13*period+0.3n} {vdd} {13*period+0.5n} 0 {16*period+0.3n} 0 {16*period+0.5n} {vdd} {17*period+0.3n} {vdd} {17*period+0.5n} 0 {20*period+0.3n} 0 {20*period+0.5n} {vdd} {21*period+0.3n} {vdd} {21*period+0.5n} 0 {24*period+0.3n} 0 {24*period+0.5n} {vdd} {25*period+0.3n} {vdd} {25*period+0.5n} 0 {28*period+0.3n} 0 {28*period+0.5n} {vdd} {29*period+0.3n} {vdd} {29*period+0.5n} 0 {32*period+0.3n} 0 {32*period+0.5n} {vdd} {33*period+0.3n} {vdd} {33*period+0.5n} 0 {36*period+0.3n} 0 {36*period+0.5n} {vdd} {37*period+0.3n} {vdd} {37*period+0.5n} 0)
 xen3 en3_source VSS VSS VDD VDD en3 sky130_fd_sc_hd__buf_1
-ven4 en4_source VSS pwl(0 0 {3*period+0.3n} 0 {3*period+0.5n} {vdd} {5*period+0.3n} {vdd} {5*period+0.5n} 0 {7*period+0.3n} 0 {7*period+0.5n} {vdd} {9*period+0.3n} {vdd} {9*period+0.5n} 0 {11*period+0.3n} 0 {11*period+0.5n} {vdd} {13*period+0.3n} {vdd} {13*period+0.5n} 0 {15*period+0.3n} 0 {15*period+0.5n} {vdd} {17*period+0.3n} {vdd} {17*period+0.5n} 0 {19*period+0.3n} 0 {19*period+0.5n} {vdd} {21*period+0.3n} {vdd} {21*period+0.5n} 0 {23*period+0.3n} 0 {23*period+0.5n} {vdd} {25*period+0.3n} {vdd} {25*period+0.5n} 0 {27*period+0.3n} 0 {27*period+0.5n} {vdd} {29*period+0.3n} {vdd} {29*period+0.5n} 0 {31*period+0.3n} 0 {31*period+0.5n} {vdd} {33*period+0.3n} {vdd} {33*period+0.5n} 0 {35*period+0.3n} 0 {35*period+0.5n} {vdd} {37*period+0.3n} {vdd} {37*period+0.5n} 0)
+ven4 en4_source VSS pwl(0 0 {3*period+0.3n} 0 {3*period+0.5n} {vdd} {5*period+0.3n} {vdd} {5*period+0.5n} 0 {8*period+0.3n} 0 {8*period+0.5n} {vdd} {10*period+0.3n} {vdd} {10*period+0.5n} 0 {12*period+0.3n} 0 {12*period+0.5n} {vdd} {14*period+0.3n} {vdd} {14*period+0.5n} 0 {16*period+0.3n} 0 {16*period+0.5n} {vdd} {18*period+0.3n} {vdd} {18*period+0.5n} 0 {20*period+0.3n} 0 {20*period+0.5n} {vdd} {22*period+0.3n} {vdd} {22*period+0.5n} 0 {24*period+0.3n} 0 {24*period+0.5n} {vdd} {26*period+0.3n} {vdd} {26*period+0.5n} 0 {28*period+0.3n} 0 {28*period+0.5n} {vdd} {30*period+0.3n} {vdd} {30*period+0.5n} 0 {32*period+0.3n} 0 {32*period+0.5n} {vdd} {34*period+0.3n} {vdd} {34*period+0.5n} 0 {36*period+0.3n} 0 {36*period+0.5n} {vdd} {38*period+0.3n} {vdd} {38*period+0.5n} 0)
 xen4 en4_source VSS VSS VDD VDD en4 sky130_fd_sc_hd__buf_1
-ven5 en5_source VSS pwl(0 {vdd} {3*period+0.3n} {vdd} {3*period+0.5n} 0 {5*period+0.3n} 0 {5*period+0.5n} {vdd} {7*period+0.3n} {vdd} {7*period+0.5n} 0 {9*period+0.3n} 0 {9*period+0.5n} {vdd} {11*period+0.3n} {vdd} {11*period+0.5n} 0 {13*period+0.3n} 0 {13*period+0.5n} {vdd} {15*period+0.3n} {vdd} {15*period+0.5n} 0 {17*period+0.3n} 0 {17*period+0.5n} {vdd} {19*period+0.3n} {vdd} {19*period+0.5n} 0 {21*period+0.3n} 0 {21*period+0.5n} {vdd} {23*period+0.3n} {vdd} {23*period+0.5n} 0 {25*period+0.3n} 0 {25*period+0.5n} {vdd} {27*period+0.3n} {vdd} {27*period+0.5n} 0 {29*period+0.3n} 0 {29*period+0.5n} {vdd} {31*period+0.3n} {vdd} {31*period+0.5n} 0 {33*period+0.3n} 0 {33*period+0.5n} {vdd} {35*period+0.3n} {vdd} {35*period+0.5n} 0 {37*period+0.3n} 0 {37*period+0.5n} {vdd})
+ven5 en5_source VSS pwl(0 {vdd} {3*period+0.3n} {vdd} {3*period+0.5n} 0 {5*period+0.3n} 0 {5*period+0.5n} {vdd} {8*period+0.3n} {vdd} {8*period+0.5n} 0 {10*period+0.3n} 0 {10*period+0.5n} {vdd} {12*period+0.3n} {vdd} {12*period+0.5n} 0 {14*period+0.3n} 0 {14*period+0.5n} {vdd} {16*period+0.3n} {vdd} {16*period+0.5n} 0 {18*period+0.3n} 0 {18*period+0.5n} {vdd} {20*period+0.3n} {vdd} {20*period+0.5n} 0 {22*period+0.3n} 0 {22*period+0.5n} {vdd} {24*period+0.3n} {vdd} {24*period+0.5n} 0 {26*period+0.3n} 0 {26*period+0.5n} {vdd} {28*period+0.3n} {vdd} {28*period+0.5n} 0 {30*period+0.3n} 0 {30*period+0.5n} {vdd} {32*period+0.3n} {vdd} {32*period+0.5n} 0 {34*period+0.3n} 0 {34*period+0.5n} {vdd} {36*period+0.3n} {vdd} {36*period+0.5n} 0 {38*period+0.3n} 0 {38*period+0.5n} {vdd})
 xen5 en5_source VSS VSS VDD VDD en5 sky130_fd_sc_hd__buf_1
-ven6 en6_source VSS pwl(0 {vdd} {5*period+0.3n} {vdd} {5*period+0.5n} 0 {6*period+0.3n} 0 {6*period+0.5n} {vdd} {9*period+0.3n} {vdd} {9*period+0.5n} 0 {10*period+0.3n} 0 {10*period+0.5n} {vdd} {13*period+0.3n} {vdd} {13*period+0.5n} 0 {14*period+0.3n} 0 {14*period+0.5n} {vdd} {17*period+0.3n} {vdd} {17*period+0.5n} 0 {18*period+0.3n} 0 {18*period+0.5n} {vdd} {21*period+0.3n} {vdd} {21*period+0.5n} 0 {22*period+0.3n} 0 {22*period+0.5n} {vdd} {25*period+0.3n} {vdd} {25*period+0.5n} 0 {26*period+0.3n} 0 {26*period+0.5n} {vdd} {29*period+0.3n} {vdd} {29*period+0.5n} 0 {30*period+0.3n} 0 {30*period+0.5n} {vdd} {33*period+0.3n} {vdd} {33*period+0.5n} 0 {34*period+0.3n} 0 {34*period+0.5n} {vdd} {37*period+0.3n} {vdd} {37*period+0.5n} 0)
+ven6 en6_source VSS pwl(0 {vdd} {5*period+0.3n} {vdd} {5*period+0.5n} 0 {7*period+0.3n} 0 {7*period+0.5n} {vdd} {10*period+0.3n} {vdd} {10*period+0.5n} 0 {11*period+0.3n} 0 {11*period+0.5n} {vdd} {14*period+0.3n} {vdd} {14*period+0.5n} 0 {15*period+0.3n} 0 {15*period+0.5n} {vdd} {18*period+0.3n} {vdd} {18*period+0.5n} 0 {19*period+0.3n} 0 {19*period+0.5n} {vdd} {22*period+0.3n} {vdd} {22*period+0.5n} 0 {23*period+0.3n} 0 {23*period+0.5n} {vdd} {26*period+0.3n} {vdd} {26*period+0.5n} 0 {27*period+0.3n} 0 {27*period+0.5n} {vdd} {30*period+0.3n} {vdd} {30*period+0.5n} 0 {31*period+0.3n} 0 {31*period+0.5n} {vdd} {34*period+0.3n} {vdd} {34*period+0.5n} 0 {35*period+0.3n} 0 {35*period+0.5n} {vdd} {38*period+0.3n} {vdd} {38*period+0.5n} 0)
 xen6 en6_source VSS VSS VDD VDD en6 sky130_fd_sc_hd__buf_1
-ven7 en7_source VSS pwl(0 0 {4*period+0.3n} 0 {4*period+0.5n} {vdd} {5*period+0.3n} {vdd} {5*period+0.5n} 0 {8*period+0.3n} 0 {8*period+0.5n} {vdd} {9*period+0.3n} {vdd} {9*period+0.5n} 0 {12*period+0.3n} 0 {12*period+0.5n} {vdd} {13*period+0.3n} {vdd} {13*period+0.5n} 0 {16*period+0.3n} 0 {16*period+0.5n} {vdd} {17*period+0.3n} {vdd} {17*period+0.5n} 0 {20*period+0.3n} 0 {20*period+0.5n} {vdd} {21*period+0.3n} {vdd} {21*period+0.5n} 0 {24*period+0.3n} 0 {24*period+0.5n} {vdd} {25*period+0.3n} {vdd} {25*period+0.5n} 0 {28*period+0.3n} 0 {28*period+0.5n} {vdd} {29*period+0.3n} {vdd} {29*period+0.5n} 0 {32*period+0.3n} 0 {32*period+0.5n} {vdd} {33*period+0.3n} {vdd} {33*period+0.5n} 0 {36*period+0.3n} 0 {36*period+0.5n} {vdd} {37*period+0.3n} {vdd} {37*period+0.5n} 0)
+ven7 en7_source VSS pwl(0 0 {4*period+0.3n} 0 {4*period+0.5n} {vdd} {5*period+0.3n} {vdd} {5*period+0.5n} 0 {9*period+0.3n} 0 {9*period+0.5n} {vdd} {10*period+0.3n} {vdd} {10*period+0.5n} 0 {13*period+0.3n} 0 {13*period+0.5n} {vdd} {14*period+0.3n} {vdd} {14*period+0.5n} 0 {17*period+0.3n} 0 {17*period+0.5n} {vdd} {18*period+0.3n} {vdd} {18*period+0.5n} 0 {21*period+0.3n} 0 {21*period+0.5n} {vdd} {22*period+0.3n} {vdd} {22*period+0.5n} 0 {25*period+0.3n} 0 {25*period+0.5n} {vdd} {26*period+0.3n} {vdd} {26*period+0.5n} 0 {29*period+0.3n} 0 {29*period+0.5n} {vdd} {30*period+0.3n} {vdd} {30*period+0.5n} 0 {33*period+0.3n} 0 {33*period+0.5n} {vdd} {34*period+0.3n} {vdd} {34*period+0.5n} 0 {37*period+0.3n} 0 {37*period+0.5n} {vdd} {38*period+0.3n} {vdd} {38*period+0.5n} 0)
 xen7 en7_source VSS VSS VDD VDD en7 sky130_fd_sc_hd__buf_1
-ven8 en8_source VSS pwl(0 0 {5*period+0.3n} 0 {5*period+0.5n} {vdd} {6*period+0.3n} {vdd} {6*period+0.5n} 0 {9*period+0.3n} 0 {9*period+0.5n} {vdd} {10*period+0.3n} {vdd} {10*period+0.5n} 0 {13*period+0.3n} 0 {13*period+0.5n} {vdd} {14*period+0.3n} {vdd} {14*period+0.5n} 0 {17*period+0.3n} 0 {17*period+0.5n} {vdd} {18*period+0.3n} {vdd} {18*period+0.5n} 0 {21*period+0.3n} 0 {21*period+0.5n} {vdd} {22*period+0.3n} {vdd} {22*period+0.5n} 0 {25*period+0.3n} 0 {25*period+0.5n} {vdd} {26*period+0.3n} {vdd} {26*period+0.5n} 0 {29*period+0.3n} 0 {29*period+0.5n} {vdd} {30*period+0.3n} {vdd} {30*period+0.5n} 0 {33*period+0.3n} 0 {33*period+0.5n} {vdd} {34*period+0.3n} {vdd} {34*period+0.5n} 0 {37*period+0.3n} 0 {37*period+0.5n} {vdd})
+ven8 en8_source VSS pwl(0 0 {5*period+0.3n} 0 {5*period+0.5n} {vdd} {7*period+0.3n} {vdd} {7*period+0.5n} 0 {10*period+0.3n} 0 {10*period+0.5n} {vdd} {11*period+0.3n} {vdd} {11*period+0.5n} 0 {14*period+0.3n} 0 {14*period+0.5n} {vdd} {15*period+0.3n} {vdd} {15*period+0.5n} 0 {18*period+0.3n} 0 {18*period+0.5n} {vdd} {19*period+0.3n} {vdd} {19*period+0.5n} 0 {22*period+0.3n} 0 {22*period+0.5n} {vdd} {23*period+0.3n} {vdd} {23*period+0.5n} 0 {26*period+0.3n} 0 {26*period+0.5n} {vdd} {27*period+0.3n} {vdd} {27*period+0.5n} 0 {30*period+0.3n} 0 {30*period+0.5n} {vdd} {31*period+0.3n} {vdd} {31*period+0.5n} 0 {34*period+0.3n} 0 {34*period+0.5n} {vdd} {35*period+0.3n} {vdd} {35*period+0.5n} 0 {38*period+0.3n} 0 {38*period+0.5n} {vdd})
 xen8 en8_source VSS VSS VDD VDD en8 sky130_fd_sc_hd__buf_1
 ven9 en9_source VSS 0
 xen9 en9_source VSS VSS VDD VDD en9 sky130_fd_sc_hd__buf_1
 ven10 en10_source VSS 0
 xen10 en10_source VSS VSS VDD VDD en10 sky130_fd_sc_hd__buf_1
-ven11 en11_source VSS pwl(0 0 {5*period+0.3n} 0 {5*period+0.5n} {vdd} {6*period+0.3n} {vdd} {6*period+0.5n} 0 {9*period+0.3n} 0 {9*period+0.5n} {vdd} {10*period+0.3n} {vdd} {10*period+0.5n} 0 {13*period+0.3n} 0 {13*period+0.5n} {vdd} {14*period+0.3n} {vdd} {14*period+0.5n} 0 {17*period+0.3n} 0 {17*period+0.5n} {vdd} {18*period+0.3n} {vdd} {18*period+0.5n} 0 {21*period+0.3n} 0 {21*period+0.5n} {vdd} {22*period+0.3n} {vdd} {22*period+0.5n} 0 {25*period+0.3n} 0 {25*period+0.5n} {vdd} {26*period+0.3n} {vdd} {26*period+0.5n} 0 {29*period+0.3n} 0 {29*period+0.5n} {vdd} {30*period+0.3n} {vdd} {30*period+0.5n} 0 {33*period+0.3n} 0 {33*period+0.5n} {vdd} {34*period+0.3n} {vdd} {34*period+0.5n} 0 {37*period+0.3n} 0 {37*period+0.5n} {vdd})
+ven11 en11_source VSS pwl(0 0 {5*period+0.3n} 0 {5*period+0.5n} {vdd} {7*period+0.3n} {vdd} {7*period+0.5n} 0 {10*period+0.3n} 0 {10*period+0.5n} {vdd} {11*period+0.3n} {vdd} {11*period+0.5n} 0 {14*period+0.3n} 0 {14*period+0.5n} {vdd} {15*period+0.3n} {vdd} {15*period+0.5n} 0 {18*period+0.3n} 0 {18*period+0.5n} {vdd} {19*period+0.3n} {vdd} {19*period+0.5n} 0 {22*period+0.3n} 0 {22*period+0.5n} {vdd} {23*period+0.3n} {vdd} {23*period+0.5n} 0 {26*period+0.3n} 0 {26*period+0.5n} {vdd} {27*period+0.3n} {vdd} {27*period+0.5n} 0 {30*period+0.3n} 0 {30*period+0.5n} {vdd} {31*period+0.3n} {vdd} {31*period+0.5n} 0 {34*period+0.3n} 0 {34*period+0.5n} {vdd} {35*period+0.3n} {vdd} {35*period+0.5n} 0 {38*period+0.3n} 0 {38*period+0.5n} {vdd})
 xen11 en11_source VSS VSS VDD VDD en11 sky130_fd_sc_hd__buf_1
-ven12 en12_source VSS pwl(0 {vdd} {5*period+0.3n} {vdd} {5*period+0.5n} 0 {6*period+0.3n} 0 {6*period+0.5n} {vdd} {9*period+0.3n} {vdd} {9*period+0.5n} 0 {10*period+0.3n} 0 {10*period+0.5n} {vdd} {13*period+0.3n} {vdd} {13*period+0.5n} 0 {14*period+0.3n} 0 {14*period+0.5n} {vdd} {17*period+0.3n} {vdd} {17*period+0.5n} 0 {18*period+0.3n} 0 {18*period+0.5n} {vdd} {21*period+0.3n} {vdd} {21*period+0.5n} 0 {22*period+0.3n} 0 {22*period+0.5n} {vdd} {25*period+0.3n} {vdd} {25*period+0.5n} 0 {26*period+0.3n} 0 {26*period+0.5n} {vdd} {29*period+0.3n} {vdd} {29*period+0.5n} 0 {30*period+0.3n} 0 {30*period+0.5n} {vdd} {33*period+0.3n} {vdd} {33*period+0.5n} 0 {34*period+0.3n} 0 {34*period+0.5n} {vdd} {37*period+0.3n} {vdd} {37*period+0.5n} 0)
+ven12 en12_source VSS pwl(0 {vdd} {5*period+0.3n} {vdd} {5*period+0.5n} 0 {7*period+0.3n} 0 {7*period+0.5n} {vdd} {10*period+0.3n} {vdd} {10*period+0.5n} 0 {11*period+0.3n} 0 {11*period+0.5n} {vdd} {14*period+0.3n} {vdd} {14*period+0.5n} 0 {15*period+0.3n} 0 {15*period+0.5n} {vdd} {18*period+0.3n} {vdd} {18*period+0.5n} 0 {19*period+0.3n} 0 {19*period+0.5n} {vdd} {22*period+0.3n} {vdd} {22*period+0.5n} 0 {23*period+0.3n} 0 {23*period+0.5n} {vdd} {26*period+0.3n} {vdd} {26*period+0.5n} 0 {27*period+0.3n} 0 {27*period+0.5n} {vdd} {30*period+0.3n} {vdd} {30*period+0.5n} 0 {31*period+0.3n} 0 {31*period+0.5n} {vdd} {34*period+0.3n} {vdd} {34*period+0.5n} 0 {35*period+0.3n} 0 {35*period+0.5n} {vdd} {38*period+0.3n} {vdd} {38*period+0.5n} 0)
 xen12 en12_source VSS VSS VDD VDD en12 sky130_fd_sc_hd__buf_1
-ven13 en13_source VSS pwl(0 0 {2*period+0.3n} 0 {2*period+0.5n} {vdd} {4*period+0.3n} {vdd} {4*period+0.5n} 0 {6*period+0.3n} 0 {6*period+0.5n} {vdd} {8*period+0.3n} {vdd} {8*period+0.5n} 0 {10*period+0.3n} 0 {10*period+0.5n} {vdd} {12*period+0.3n} {vdd} {12*period+0.5n} 0 {14*period+0.3n} 0 {14*period+0.5n} {vdd} {16*period+0.3n} {vdd} {16*period+0.5n} 0 {18*period+0.3n} 0 {18*period+0.5n} {vdd} {20*period+0.3n} {vdd} {20*period+0.5n} 0 {22*period+0.3n} 0 {22*period+0.5n} {vdd} {24*period+0.3n} {vdd} {24*period+0.5n} 0 {26*period+0.3n} 0 {26*period+0.5n} {vdd} {28*period+0.3n} {vdd} {28*period+0.5n} 0 {30*period+0.3n} 0 {30*period+0.5n} {vdd} {32*period+0.3n} {vdd} {32*period+0.5n} 0 {34*period+0.3n} 0 {34*period+0.5n} {vdd} {36*period+0.3n} {vdd} {36*period+0.5n} 0)
+ven13 en13_source VSS pwl(0 0 {2*period+0.3n} 0 {2*period+0.5n} {vdd} {4*period+0.3n} {vdd} {4*period+0.5n} 0 {7*period+0.3n} 0 {7*period+0.5n} {vdd} {9*period+0.3n} {vdd} {9*period+0.5n} 0 {11*period+0.3n} 0 {11*period+0.5n} {vdd} {13*period+0.3n} {vdd} {13*period+0.5n} 0 {15*period+0.3n} 0 {15*period+0.5n} {vdd} {17*period+0.3n} {vdd} {17*period+0.5n} 0 {19*period+0.3n} 0 {19*period+0.5n} {vdd} {21*period+0.3n} {vdd} {21*period+0.5n} 0 {23*period+0.3n} 0 {23*period+0.5n} {vdd} {25*period+0.3n} {vdd} {25*period+0.5n} 0 {27*period+0.3n} 0 {27*period+0.5n} {vdd} {29*period+0.3n} {vdd} {29*period+0.5n} 0 {31*period+0.3n} 0 {31*period+0.5n} {vdd} {33*period+0.3n} {vdd} {33*period+0.5n} 0 {35*period+0.3n} 0 {35*period+0.5n} {vdd} {37*period+0.3n} {vdd} {37*period+0.5n} 0)
 xen13 en13_source VSS VSS VDD VDD en13 sky130_fd_sc_hd__buf_1
-ven14 en14_source VSS pwl(0 {vdd} {2*period+0.3n} {vdd} {2*period+0.5n} 0 {4*period+0.3n} 0 {4*period+0.5n} {vdd} {6*period+0.3n} {vdd} {6*period+0.5n} 0 {8*period+0.3n} 0 {8*period+0.5n} {vdd} {10*period+0.3n} {vdd} {10*period+0.5n} 0 {12*period+0.3n} 0 {12*period+0.5n} {vdd} {14*period+0.3n} {vdd} {14*period+0.5n} 0 {16*period+0.3n} 0 {16*period+0.5n} {vdd} {18*period+0.3n} {vdd} {18*period+0.5n} 0 {20*period+0.3n} 0 {20*period+0.5n} {vdd} {22*period+0.3n} {vdd} {22*period+0.5n} 0 {24*period+0.3n} 0 {24*period+0.5n} {vdd} {26*period+0.3n} {vdd} {26*period+0.5n} 0 {28*period+0.3n} 0 {28*period+0.5n} {vdd} {30*period+0.3n} {vdd} {30*period+0.5n} 0 {32*period+0.3n} 0 {32*period+0.5n} {vdd} {34*period+0.3n} {vdd} {34*period+0.5n} 0 {36*period+0.3n} 0 {36*period+0.5n} {vdd})
+ven14 en14_source VSS pwl(0 {vdd} {2*period+0.3n} {vdd} {2*period+0.5n} 0 {4*period+0.3n} 0 {4*period+0.5n} {vdd} {7*period+0.3n} {vdd} {7*period+0.5n} 0 {9*period+0.3n} 0 {9*period+0.5n} {vdd} {11*period+0.3n} {vdd} {11*period+0.5n} 0 {13*period+0.3n} 0 {13*period+0.5n} {vdd} {15*period+0.3n} {vdd} {15*period+0.5n} 0 {17*period+0.3n} 0 {17*period+0.5n} {vdd} {19*period+0.3n} {vdd} {19*period+0.5n} 0 {21*period+0.3n} 0 {21*period+0.5n} {vdd} {23*period+0.3n} {vdd} {23*period+0.5n} 0 {25*period+0.3n} 0 {25*period+0.5n} {vdd} {27*period+0.3n} {vdd} {27*period+0.5n} 0 {29*period+0.3n} 0 {29*period+0.5n} {vdd} {31*period+0.3n} {vdd} {31*period+0.5n} 0 {33*period+0.3n} 0 {33*period+0.5n} {vdd} {35*period+0.3n} {vdd} {35*period+0.5n} 0 {37*period+0.3n} 0 {37*period+0.5n} {vdd})
 xen14 en14_source VSS VSS VDD VDD en14 sky130_fd_sc_hd__buf_1
-ven15 en15_source VSS pwl(0 0 {5.5*period+0.3n} 0 {5.5*period+0.5n} {vdd} {6*period+0.3n} {vdd} {6*period+0.5n} 0 {9.5*period+0.3n} 0 {9.5*period+0.5n} {vdd} {10*period+0.3n} {vdd} {10*period+0.5n} 0 {13.5*period+0.3n} 0 {13.5*period+0.5n} {vdd} {14*period+0.3n} {vdd} {14*period+0.5n} 0 {17.5*period+0.3n} 0 {17.5*period+0.5n} {vdd} {18*period+0.3n} {vdd} {18*period+0.5n} 0 {21.5*period+0.3n} 0 {21.5*period+0.5n} {vdd} {22*period+0.3n} {vdd} {22*period+0.5n} 0 {25.5*period+0.3n} 0 {25.5*period+0.5n} {vdd} {26*period+0.3n} {vdd} {26*period+0.5n} 0 {29.5*period+0.3n} 0 {29.5*period+0.5n} {vdd} {30*period+0.3n} {vdd} {30*period+0.5n} 0 {33.5*period+0.3n} 0 {33.5*period+0.5n} {vdd} {34*period+0.3n} {vdd} {34*period+0.5n} 0)
+ven15 en15_source VSS pwl(0 0 {10.5*period+0.3n} 0 {10.5*period+0.5n} {vdd} {11*period+0.3n} {vdd} {11*period+0.5n} 0 {14.5*period+0.3n} 0 {14.5*period+0.5n} {vdd} {15*period+0.3n} {vdd} {15*period+0.5n} 0 {18.5*period+0.3n} 0 {18.5*period+0.5n} {vdd} {19*period+0.3n} {vdd} {19*period+0.5n} 0 {22.5*period+0.3n} 0 {22.5*period+0.5n} {vdd} {23*period+0.3n} {vdd} {23*period+0.5n} 0 {26.5*period+0.3n} 0 {26.5*period+0.5n} {vdd} {27*period+0.3n} {vdd} {27*period+0.5n} 0 {30.5*period+0.3n} 0 {30.5*period+0.5n} {vdd} {31*period+0.3n} {vdd} {31*period+0.5n} 0 {34.5*period+0.3n} 0 {34.5*period+0.5n} {vdd} {35*period+0.3n} {vdd} {35*period+0.5n} 0)
 xen15 en15_source VSS VSS VDD VDD en15 sky130_fd_sc_hd__buf_1
 
 .csparam period={period}
@@ -70,23 +70,20 @@ set num_threads=1
 set xtrtol=7
 save v(q) v(xadc.CMP)
 
-* the first frame runs at the nominal input and reads the net current 2 Iin - Iref before its strobe, so
-* that the search centres on the trip even where the memories copy with an error of hundreds of nA.
-* The stage has left reset by 0.42 of the phase at every corner
-let at = 6 * period - 2n
+* the first frame runs at the nominal input and reads the net current 2 Iin - Iref late in its long C1,
+* so that the search centres on the trip even where the memories copy with an error of hundreds of nA.
+* A reading taken before a strobe had settled only to half at ss_cold
+let at = 7 * period - 2n
 stop when time > $&at
-let tstop = 41 * period
+let tstop = 42 * period
 tran 0.5n $&tstop
 delete all
 let net = @m.xadc.xcmp.xtia.xmcp.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xadc.xcmp.xtia.xmcn.msky130_fd_pr__nfet_01v8_lvt[id] - @r.xadc.xcmp.xtia.xrf.rbody[i]
-let from = 5.42 * period
-let to = 5.6 * period
+let from = 6.6 * period
+let to = 6.96 * period
 meas tran base avg net from=$&from to=$&to
 let centre = -base
-
-* a reading of a few hundred nA has settled only to about four fifths by then, so the window widens
-* by half the reading
-let reach = span + abs(base) / 2
+let reach = span + abs(base) / 4
 
 * successive approximation on the net current over the next seven frames: each halves the window, the
 * column carries half the trial, and Q at the end of C1 says on which side of the trip the trial lay
@@ -100,7 +97,7 @@ while frame < frames
   let trial[frame] = (low + high) / 2
   let column = iin + trial[frame] / 2
   alter iin dc = $&column
-  let at = (10 + 4 * frame) * period - 2n
+  let at = (11 + 4 * frame) * period - 2n
   stop when time > $&at
   resume
   delete all
@@ -122,8 +119,8 @@ alter iin dc = $&column
 resume
 
 let net = @m.xadc.xcmp.xtia.xmcp.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xadc.xcmp.xtia.xmcn.msky130_fd_pr__nfet_01v8_lvt[id] - @r.xadc.xcmp.xtia.xrf.rbody[i]
-let from = 40.6 * period
-let to = 40.96 * period
+let from = 41.6 * period
+let to = 41.96 * period
 meas tran net_a avg net from=$&from to=$&to
 meas tran vtrip avg v(xadc.CMP) from=$&from to=$&to
 let base_na = base * 1e9

@@ -503,7 +503,9 @@ Trip in place
    k   c, and reset release and strobe both late by 8.7, 16 and 6.2    -5.6    +0.8     -3.5
        ns (ideal drive)
    l   k with twenty kit delay cells for each                          -5.6    +1.0     -2.2
-   m   k with one rc delay for each (taken)                            -5.5    +0.65    -5.1
+   m   k with one rc delay for each                                    -5.5    +0.65    -5.1
+   n   m with the mirror parked on a copy of the comparator's input    -5.1    +1.7     -5.5
+       stage instead of PARKN (taken)
    ==  ==============================================================  ======  =======  ======
 
    With a fixed release time the trip fell by about 3.6 nA for each ns of
@@ -516,18 +518,41 @@ Trip in place
    ff_hot by +15 nA, and were not kept; opening OX and RD one delay cell
    earlier read -94 nA at ss_cold without the reset.
 
-   Trial m was taken. Both stages are held in reset, the feedback resistor
+   Trial n was taken. Both stages are held in reset, the feedback resistor
    shorted, until a poly resistor into a MIM has delayed the compare enable,
    and the strobe follows its enable through an equal delay (9.4, 13.4 and
    7.1 ns at tt, ss_cold and ff_hot), so the stage always has the 25 ns of
    half a phase from its release to the strobe. The replica input carries
-   125 fF, and the mirror parks on PARKN, whose standing source went from 8
-   to 16 uA. On the trial's circuit, 30 mismatch samples read 3-sigma bounds
-   of -7.2 / +9.2 nA at ss_cold and -18.9 / +11.9 nA at ff_hot, and 29 of 30
+   125 fF. On trial m's circuit, 30 mismatch samples read 3-sigma bounds of
+   -7.2 / +9.2 nA at ss_cold and -18.9 / +11.9 nA at ff_hot, and 29 of 30
    at tt with trial l read a mean of -4.0 nA and a sigma of 3.1 nA (one
-   sample lay outside that bench's window of 64 nA, which is now 128 nA).
-   The bench takes about 60 s a run against 17 s for the staircase bench;
-   twenty kit delay cells a side had taken it to 125 s.
+   sample lay outside that bench's window; the search now centres on its
+   first frame's reading). The bench takes about 60 s a run against 17 s
+   for the staircase bench; twenty kit delay cells a side had taken it to
+   125 s.
+
+   Trial m parked the mirror on PARKN with its standing source raised from
+   8 to 16 uA. In a ``make test`` run of that tree the doubling row at
+   ff_hot and 0.5 uA read 22.8 nA against 21.5 nA before, and a copy of its
+   run folder read 21.76 nA with PARKN's source back at 8 uA and 23.63 nA
+   with a separate 16 uA park node on VBP, so both PARKN's level and the
+   extra load on VBP moved S/H3's sample. The mirror therefore parks on a
+   copy of the comparator's input stage, biased from the comparator's own
+   PBIAS, 52, 102 and 39 mV below CMP at tt, ss_cold and ff_hot with the
+   mirror's 10 uA taken, and PARKN and VBP are as they were. At ss_cold the
+   copy's diode keeps only 0.9 uA. A load half as wide again read -5.8, +1.3
+   and -11.4 nA, with the node 3.5 mV above CMP at ff_hot, and was not kept.
+
+   In the same run the full-dummy fault, which makes the memories copy
+   about 300 nA wrong, left the model's offset search with no trip inside
+   its window, so the model bench printed nothing and the fault was not
+   caught. The search now starts from the net current that a first frame
+   reads late in a two-period C1 without a strobe, with the window widened by
+   a quarter of that reading. A reading taken before the strobe of a normal
+   C1 had settled only to about half at ss_cold, where the clean-clone run
+   of commit bd380c7 still lost the fault. With the long first frame the
+   fault moves model_dnl to 4.2 and 3.1 LSB at tt and ss_cold (``signoff
+   sim`` of the model bench on a patched copy).
 
    The adc bench reads the residue before the strobe now, in 0.42 to 0.60
    of C8, because the latch's kick after a strobe at 0.65 of the phase (0.8
@@ -811,13 +836,6 @@ doubling_settling
    at ff_hot"; the T-switch read 2.67 nA on the schematic in "T-switch for
    S/H3 on the schematic".
 
-transfer
-   +0.70 LSB at ff_hot and 4.98 uA against 0.5 LSB, with the codes still
-   within 1 LSB. Attempts: the fixes in "S/H3's settling at ff_hot" (from
-   131 for 127 to the right code), S/H3 sampling its own bias before S1 in
-   "S/H3 sampling its own bias before S1" (+0.91 to +0.70 LSB), and the
-   T-switch in "T-switch for S/H3 in the drawn core", which broke the codes.
-
 codes_1msps (stretch)
    5 to 17 LSB at tt against 1 LSB. Attempts: the measured frame moved
    after a settle frame, and the six trials, in "Fast frame".
@@ -830,9 +848,10 @@ doubling bench ("S/H3's switch-on kick at ff_hot"), but not again on the
 present bench, whose sample follows a phase in which S/H3 held 19 uA.
 rout_sh3's limit by the switch's coupling comes from the rout bench run
 with and without that coupling. The settling cause at ss_cold (the
-switch's 18.7 kOhm at mid-rail) and the transfer figure's cause at ff_hot
-(S/H3's step at each Sj edge) rest on operating points and on the
+switch's 18.7 kOhm at mid-rail) rests on operating points and on the
 doubling figures, and no waveform or loop in the failing state was taken
-for them here. The plan's T-switch with a tracking park and the new
+for it here. The transfer figure at ff_hot, which had missed at 4.98 and
+5.02 uA, was the comparator tripping below zero in place, traced in "Trip
+in place". The plan's T-switch with a tracking park and the new
 switching order are meant to answer the S/H3 rows, and their tracing
 belongs with that work.

@@ -2,11 +2,12 @@
 # enables change 0.3 ns after each clock edge, the sequencer's clock-to-output time, and reach
 # the drivers cell through a kit buffer as they would from the sequencer's flops
 
-# the reset state for two periods, then eight frames of I1, I2, S1 and C1, the first at the nominal input
-# and seven searched, each input phase one period long as in the fast frame, then a last frame whose C1
-# lasts four periods with no strobe
-set searched 8
+# the reset state for two periods, a first frame at the nominal input whose C1 lasts two periods with no
+# strobe, seven searched frames of I1, I2, S1 and C1, each input phase one period long as in the fast
+# frame, then a last frame whose C1 lasts four periods with no strobe
+set searched 7
 set phases {{{S1 O1 P2 S3 RD PK} 2}}
+lappend phases {{S1 O1 P2 S3 RD IN} 1} {{P1 S2 O2 S3 RD IN} 1} {{O1 O2 S3 OX RD PK} 1} {{P1 P2 OC RC PK} 2}
 for {set frame 0} {$frame < $searched} {incr frame} {
     lappend phases {{S1 O1 P2 S3 RD IN} 1} {{P1 S2 O2 S3 RD IN} 1} {{O1 O2 S3 OX RD PK} 1} {{P1 P2 OC RC PK STROBE} 1}
 }

@@ -8,7 +8,7 @@ The conversion is the cyclic algorithm
 
 so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). The gain of two needs no matched ratio. S/H1 and S/H2, two nMOS regulated-cascode current memories, store the same current one after the other, and the pMOS memory S/H3 takes their sum. In reset, in IDLE and in the input phases I1 and I2, S/H3 samples its own bias with its output switches open, so its first sum of each conversion starts from that level rather than from wherever the operating point left its hold node. Each memory holds its gate on a MIM capacitor through a transmission-gate switch with a dummy of about half its size that cancels its charge injection. The dummies' widths are tuned against the kit-cell drivers, which raise SB about 0.1 ns before S falls.
 
-The comparator's transimpedance stage and its replica are held in reset, each with its output shorted to its input, from the start of every compare phase until one RC delay (7 to 13 ns over the corners) after S/H3 and the mirror have been steered onto CMP. The charge that S/H3's output and BUS bring from S/H3's sampling level, up to 0.8 V above CMP, is then cleared by a stage of about 4 kOhm instead of through its 1 MOhm feedback resistor. The strobe follows mid-phase through an equal RC delay, so the stage always has half a phase between its release and the strobe. The replica's input carries the same 125 fF that S/H3's output and the mirror put on CMP, and the mirror waits on PARKN, within 45 mV of CMP, when it is not in use.
+The comparator's transimpedance stage and its replica are held in reset, each with its output shorted to its input, from the start of every compare phase until one RC delay (7 to 13 ns over the corners) after S/H3 and the mirror have been steered onto CMP. The charge that S/H3's output and BUS bring from S/H3's sampling level, up to 0.8 V above CMP, is then cleared by a stage of about 4 kOhm instead of through its 1 MOhm feedback resistor. The strobe follows mid-phase through an equal RC delay, so the stage always has half a phase between its release and the strobe. The replica's input carries the same 125 fF that S/H3's output and the mirror put on CMP, and the mirror waits on a copy of the comparator's input stage, 40 to 100 mV below CMP, when it is not in use.
 
 ## Block diagram
 
@@ -18,7 +18,7 @@ The comparator's transimpedance stage and its replica are held in reset, each wi
    |[O1]          |[O2]          |[OX]     |[RX]
  S/H1 mem_n    S/H2 mem_n     S/H3 mem_p --[OC]--+-- CMP: transimpedance stage, StrongARM, SR latch -- Q
    |[P1]          |[P2]          |[P3]            |[RC]
- PARKP          PARKP          PARKN        Iref mirror --[RD]-- PARKN
+ PARKP          PARKP          PARKN        Iref mirror --[RD]-- park node in the comparator
  bias generator: VBP VBPC VBN VBNC, from the mirror's IBIAS leg
  sequencer (SystemVerilog, sky130_fd_sc_hd) -> kit-cell drivers -> every switch
 ```
@@ -28,8 +28,8 @@ The comparator's transimpedance stage and its replica are held in reset, each wi
 | S/H1, S/H2 | cells/mem_n.spice | nMOS regulated-cascode memory, gate switch with dummy, steering to BUS and PARKP |
 | S/H3 | cells/mem_p.spice | pMOS regulated-cascode memory, steering to BUS, CMP and PARKN |
 | Core | cells/core.spice | the three memories as one matched block |
-| Comparator | cells/cmp.spice | transimpedance stage with a zero-current replica, both reset at the start of each compare phase, StrongARM latch, SR latch |
-| Iref mirror | cells/iref.spice | cascoded 1:1 mirror steered to BUS, CMP or its park node (PARKN), and the IBIAS leg |
+| Comparator | cells/cmp.spice | transimpedance stage with a zero-current replica, both reset at the start of each compare phase, StrongARM latch, SR latch, and a copy of the stage's input that parks the Iref mirror |
+| Iref mirror | cells/iref.spice | cascoded 1:1 mirror steered to BUS, CMP or the comparator's park node, and the IBIAS leg |
 | Bias | cells/bias.spice | cascode bias for the memories' current sources |
 | Park | cells/park.spice | column steering and the replica loads PARKC, PARKN, PARKP |
 | Drivers | cells/drivers.spice | kit cells from the sequencer's enables to true and complement switch drives, and the comparator's reset and strobe, each one RC delay after its enable |
