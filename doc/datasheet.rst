@@ -10,7 +10,7 @@ Each conversion runs the cyclic algorithm
 
    I_1 = I_{in}, \qquad b_j = 1 \text{ when } 2 I_j \ge I_{ref}, \qquad I_{j+1} = 2 I_j - b_j I_{ref}
 
-so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). Three regulated-cascode current memories carry the residue. S/H1 and S/H2 (nMOS) store the same current one after the other, and S/H3 (pMOS) takes their sum, so the gain of two needs no matched device or capacitor ratio. A comparator with a transimpedance stage, a clocked StrongARM latch and an SR latch decides each bit, and a cascoded 1:1 mirror of IREF subtracts the reference. The sequencer is synthesisable SystemVerilog on the kit's sky130_fd_sc_hd cells, and kit-cell drivers turn its enables into true and complement switch drives.
+so one LSB is 39.06 nA and the ideal code is floor(256 Iin / Iref). Three regulated-cascode current memories carry the residue. S/H1 and S/H2 (nMOS) store the same current one after the other, and S/H3 (pMOS) takes their sum, so the gain of two needs no matched device or capacitor ratio. A comparator with a transimpedance stage, held in reset while the steering settles, a clocked StrongARM latch and an SR latch decides each bit, and a cascoded 1:1 mirror of IREF subtracts the reference. The sequencer is synthesisable SystemVerilog on the kit's sky130_fd_sc_hd cells, and kit-cell drivers turn its enables into true and complement switch drives.
 
 Pinout
 ======
@@ -126,43 +126,43 @@ A normal frame is 40 clock periods of 50 ns. The input phases are five periods l
      - samples IIN from BUS
      - parked
      - samples its own bias, isolated
-     - PARKP
-     - idle
+     - parked
+     - in reset
    * - I2
      - 5
      - parked
      - samples IIN
      - samples its own bias, isolated
-     - PARKP
-     - idle
+     - parked
+     - in reset
    * - Sj (8)
      - 1
      - drives BUS
      - drives BUS
      - samples 2 Ij from BUS
-     - PARKP
-     - idle
+     - parked
+     - in reset
    * - Cj (8)
      - 1
      - parked
      - parked
      - drives CMP
      - CMP
-     - strobed at mid-phase, bj registered at its end
+     - leaves reset one RC delay in, strobed one RC delay after mid-phase, bj registered at its end
    * - Aj (7)
      - 1
      - samples 2 Ij - bj Iref
      - parked
      - drives BUS
-     - BUS if bj, else PARKP
-     - idle
+     - BUS if bj, else parked
+     - in reset
    * - Bj (7)
      - 1
      - parked
      - samples 2 Ij - bj Iref
      - drives BUS
-     - BUS if bj, else PARKP
-     - idle
+     - BUS if bj, else parked
+     - in reset
 
 The order is I1 I2, then S1 C1 A1 B1 through S7 C7 A7 B7, then S8 C8.
 
@@ -174,7 +174,7 @@ Normal frame
 
 After reset the sequencer is in IDLE, which holds the I1 state without the input switch. S/H1 samples its own bias on BUS, so BUS never floats, and S/H3 samples its own bias with its output switches open, so that its first sum starts from a defined level. A rising clock edge with run high starts I1. While run stays high, each frame is followed directly by the I1 of the next. When run is low at the end of C8, the sequencer returns to IDLE.
 
-Every gate switch opens at the clock edge. Steering switches follow through kit delay cells, close before open, so a held memory never floats and a memory leaves BUS only after its successor has joined. The strobe (EN15) rises at the falling clock edge in each Cj, 25 ns into the phase, and falls at the end of the phase.
+Every gate switch opens at the clock edge. Steering switches follow through kit delay cells, close before open, so a held memory never floats and a memory leaves BUS only after its successor has joined. The strobe enable (EN15) rises at the falling clock edge in each Cj, 25 ns into the phase, and falls at the end of the phase. The drivers hold the comparator's transimpedance stage and its replica in reset, each with its output shorted to its input, outside Cj and until one RC delay after Cj's enable, and pass the strobe on after an equal RC delay, 9.4, 13.4 and 7.1 ns at tt, ss_cold and ff_hot. The stage therefore has half a phase from its release to the strobe, while the charge that S/H3's output and BUS bring from S/H3's sampling level is cleared by the stage in reset. When the mirror is not steered to BUS or CMP it is parked on a copy of the comparator's input stage, 40 to 100 mV below CMP's level.
 
 Output timing
 -------------
@@ -184,7 +184,7 @@ The outputs dout, dvalid, code and eoc change on the rising clock edge. The edge
 Fast frame
 ----------
 
-With fast high, a frame is 32 periods of 31.25 ns at 32 MHz (1 MS/s), with one-period input phases. The column is then pre-settled on PARKC, and the comparator has 15 ns to the strobe. The fast frame is a stretch mode and does not convert within 1 LSB yet. At tt it reads 5 to 17 LSB high (``codes_1msps`` under Electrical characteristics), because the column is kicked at each input edge and S/H1 and S/H2 store 132 to 813 nA too much in one period. The cause and six trials are given in Design failures, section Fast frame.
+With fast high, a frame is 32 periods of 31.25 ns at 32 MHz (1 MS/s), with one-period input phases. The column is then pre-settled on PARKC, and the comparator's stage again has half a phase, 15.6 ns, from its release to the strobe. The fast frame is a stretch mode and does not convert within 1 LSB yet. At tt it reads 5 to 18 LSB high (``codes_1msps`` under Electrical characteristics), because the column is kicked at each input edge and S/H1 and S/H2 store 132 to 813 nA too much in one period. The cause and six trials are given in Design failures, section Fast frame.
 
 Electrical characteristics
 ==========================

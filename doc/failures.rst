@@ -448,12 +448,14 @@ Trip in place
    of Cj. The offset bench now searches the trip in place: the top cell with
    the drawn core, the first compare of a frame (reset state, one-period I1
    and I2, S1, C1) repeated with the column current halving the window each
-   frame, and the trip read as the settled net current into the stage late in
-   a last, four-period C1. On the circuit as drawn it read -13.8, -37.2 and
+   frame about the net current that a first frame reads late in a two-period
+   C1, and the trip read as the settled net current into the stage late in a
+   last, four-period C1. On the circuit as drawn it read -13.8, -37.2 and
    -64.9 nA at tt, ss_cold and ff_hot, and -13.8 nA at tt with five-period
    input phases and the 200 MOhm, 1 pF column. These and the trials below are
    nominal runs with ``signoff sim`` on the extracted core, on copies of the
-   run folders where a trial changed the cells.
+   run folders where a trial changed the cells, of the bench as first
+   written, without its first frame and with a fixed window.
 
    Three causes were traced from the waveforms of CMP, BUS, the stage output
    and reference, the stage's own currents and the currents of the OC and
@@ -554,13 +556,23 @@ Trip in place
    fault moves model_dnl to 4.2 and 3.1 LSB at tt and ss_cold (``signoff
    sim`` of the model bench on a patched copy).
 
+   The clean-clone run of commit 212c49c (``.ci/run``) read the nominal trip
+   at -4.9, +2.7 and -6.2 nA at tt, ss_cold and ff_hot, the offset row's
+   3-sigma bounds at -14.1 / +2.6, -5.9 / +9.1 and -15.8 / +2.2 nA, every
+   code at ff_hot on the ideal one (4.945, 4.955 and 4.96 uA read 126), and
+   the transfer figure within -0.35 and +0.36 LSB at every corner, so the
+   transfer row is met. tia_pm reads 59.0, 52.3 and 67.9 degrees with the
+   in-place load on the loop bench, and cmp_recovery no wrong decision.
+   Power at 5 uA and tt rose from 239.7 to 255.8 uW with the park copy's
+   16 uA; at ff_hot, which the power row does not judge, the eight inputs
+   take 333 to 364 uW.
+
    The adc bench reads the residue before the strobe now, in 0.42 to 0.60
    of C8, because the latch's kick after a strobe at 0.65 of the phase (0.8
-   in a fast frame) reaches past the end of C8. The fast frame at 9.8 uA
-   now decides 1 eight times and ends with a residue of 2.03 Iref, just
-   past the post script's check, so that run prints no code; its input
-   phases store 132 and 341 nA too much there ("Fast frame"), which takes
-   the input above Iref. The stretch row is not gated.
+   in a fast frame) reaches past the end of C8. With the mirror on PARKN
+   (trial m) the fast frame at 9.8 uA ended with a residue of 2.03 Iref,
+   past the post script's check, and printed no code; with the mirror on
+   the comparator's park node it reads 255, as it did before.
 
 Iref mirror
 -----------
@@ -810,7 +822,7 @@ sign-off run given in the README, and the attempts made on it are the
 entries named here.
 
 doubling and core_doubling
-   21.5 and 21.8 nA at ff_hot and 0.5 uA against 20 nA, where S/H3's
+   21.8 and 22.3 nA at ff_hot and 0.5 uA against 20 nA, where S/H3's
    measured sample follows a phase in which it held 19 uA on BUS. Attempts:
    the amplifier current, follower sizes and larger MIMs in "S/H3 ringing
    in sampling on the drawn core"; a gate2 MIM, a faster follower, more
@@ -818,7 +830,9 @@ doubling and core_doubling
    switch-on kick at ff_hot"; the T-switch in "T-switch for S/H3 in the
    drawn core" (18.6 nA, but core_doubling and the codes missed); and S/H3
    sampling its own bias in idle, in "Doubling bench after the idle
-   change" (21.3 nA before, 21.5 nA after).
+   change" (21.3 nA before, 21.5 nA after). They read 21.5 and 21.8 nA
+   before the comparator's reset and strobe delays went into the drivers
+   cell, through which the bench drives the core ("Trip in place").
 
 rout_sh3
    80.5 MOhm at ss_cold against 100 MOhm. Attempts: 16 and 18 um MIMs in
@@ -829,7 +843,7 @@ rout_sh3
    codes).
 
 doubling_settling
-   14.0 nA at ss_cold and 0.5 uA against 1 nA. Attempts: the switches were
+   13.96 nA at ss_cold and 0.5 uA against 1 nA. Attempts: the switches were
    not widened in "Gate switch on-resistance at ss_cold", because the
    injected charge grows with the width; a faster follower took the figure
    from 8.7 to 13.1 nA and a gate2 MIM to 31 nA in "S/H3's switch-on kick
@@ -837,7 +851,7 @@ doubling_settling
    S/H3 on the schematic".
 
 codes_1msps (stretch)
-   5 to 17 LSB at tt against 1 LSB. Attempts: the measured frame moved
+   5 to 18 LSB at tt against 1 LSB. Attempts: the measured frame moved
    after a settle frame, and the six trials, in "Fast frame".
 
 Only some of these causes were traced from waveforms or a loop measured

@@ -43,62 +43,64 @@ The comparator's transimpedance stage and its replica are held in reset, each wi
 
 ## Results
 
-Every figure in the first two tables was printed by `signoff run signoff/haicur.toml` and `signoff run signoff/core.toml` in `make test`, run by `.ci/run` on a clean clone on 2026-12-25 on the tree of commit 386cba8, and doc/datasheet.rst gives the same figures, generated from that run by `make datasheet`. The adc, doubling and rout benches simulate the drawn core from its Magic extraction, and so does the model's fit; every other block (comparator, mirror, bias, park, drivers and the memory loop benches) is simulated from its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Open rows are listed with their reasons in signoff/pending, and their attempts in doc/failures.rst.
+Every figure in the first two tables was printed by `signoff run signoff/haicur.toml` and `signoff run signoff/core.toml` in `make test`, run by `.ci/run` on a clean clone on 2026-12-26 on the tree of commit 212c49c, and doc/datasheet.rst gives the same figures, generated from that run by `make datasheet`. The adc, doubling, rout and offset benches simulate the drawn core from its Magic extraction, and so does the model's fit; every other block (comparator, mirror, bias, park, drivers and the memory loop benches) is simulated from its schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Open rows are listed with their reasons in signoff/pending, and their attempts in doc/failures.rst.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| codes_typical, codes: worst code error on the eight inputs | at most 1 LSB | 1 | 1 | 1 | extracted core | met |
-| transfer: input-referred error from the last residue | -0.5 to 0.5 LSB | -0.375 to +0.094 | -0.298 to -0.119 | +0.027 to +0.7 | extracted core | missed at ff_hot |
-| codes_1msps (stretch): worst code error at 1 MS/s | at most 1 LSB | 17 | | | extracted core | missed |
-| power at 5 uA | at most 350 uW | 239.7 | | | extracted core | met |
-| doubling: worst error over five inputs | at most 20 nA | 11.6 | 19.2 | 21.5 | extracted core | missed at ff_hot |
-| core_doubling (signoff/core.toml) | at most 20 nA | 12.2 | 18.6 | 21.8 | extracted core | missed at ff_hot |
+| codes_typical, codes: worst code error on the eight inputs | at most 1 LSB | 1 | 1 | 0 | extracted core | met |
+| codes_midscale: worst code error at 4.945, 4.955 and 4.96 uA | at most 1 LSB | | | 0 | extracted core | met |
+| transfer: input-referred error from the last residue | -0.5 to 0.5 LSB | -0.299 to -0.071 | -0.35 to -0.125 | -0.264 to +0.362 | extracted core | met |
+| codes_1msps (stretch): worst code error at 1 MS/s | at most 1 LSB | 18 | | | extracted core | missed |
+| power at 5 uA | at most 350 uW | 255.8 | | | extracted core | met |
+| doubling: worst error over five inputs | at most 20 nA | 11.6 | 19.3 | 21.8 | extracted core | missed at ff_hot |
+| core_doubling (signoff/core.toml) | at most 20 nA | 12.0 | 18.7 | 22.3 | extracted core | missed at ff_hot |
 | doubling_settling: 50 ns less 100 ns phases | at most 1 nA | | 14 | | extracted core | missed |
 | rout_sh1, rout_sh2 | at least 100 MOhm | 145.8 | 112.3 | 139.3 | extracted core | met |
 | rout_sh3 | at least 100 MOhm | 104.7 | 80.5 | 93.5 | extracted core | missed at ss_cold, ff_hot |
-| offset, 3-sigma bounds of 30 samples | -20 to 20 nA | -11 to +9.56 | -9.43 to +10.3 | -12.6 to +10.2 | schematic | met |
+| offset, 3-sigma bounds of 30 samples, trip in place at the first compare of a frame | -20 to 20 nA | -14.1 to +2.64 | -5.87 to +9.07 | -15.8 to +2.2 | extracted core | met |
+| cmp_trip: nominal trip in place | -20 to 20 nA | -4.95 | +2.66 | -6.16 | extracted core | met |
 | iref_match, 3-sigma bounds of 30 samples (worst of BUS and CMP at 0.6 to 0.8 V) | -0.16 to 0.16 % | -0.139 to +0.0928 | -0.152 to +0.104 | -0.143 to +0.0829 | schematic | met |
 | nmem_sample_pm, nmem_rgc_pm | at least 45 deg | 77.6, 52.1 | 66.5, 53.4 | 76.4, 51.9 | schematic | met |
 | pmem_sample_pm, pmem_rgc_pm | at least 45 deg | 65.3, 45.9 | 54, 45.4 | 64.5, 52.1 | schematic | met |
-| tia_pm | at least 45 deg | 66.5 | 58.4 | 76.8 | schematic | met |
+| tia_pm, with CMP's in-place load | at least 45 deg | 59.0 | 52.3 | 67.9 | schematic | met |
 | gate_order, steer_order | at least 0.1 ns | 0.369, 0.693 | 0.579, 1.19 | 0.269, 0.525 | schematic | met |
 | cmp_recovery: wrong decisions | at most 0 | 0 | 0 | 0 | schematic | met |
-| model_dnl: ramp DNL | at most 0.75 LSB | 0.188 | 0.253 | 0.313 | model, fitted on the extracted core | met |
+| model_dnl: ramp DNL | at most 0.75 LSB | 0.188 | 0.253 | 0.188 | model, fitted on the extracted core | met |
 | model_missing: missing codes in the ramp | at most 0 | 0 | 0 | 0 | model, fitted on the extracted core | met |
-| model_inl (stretch): ramp INL, end points | at most 1 LSB | 0.128 | 0.157 | 0.157 | model, fitted on the extracted core | met |
+| model_inl (stretch): ramp INL, end points | at most 1 LSB | 0.129 | 0.157 | 0.108 | model, fitted on the extracted core | met |
 | model_agree: model code against transistor code on the eight inputs | at most 1 LSB | 1 | 1 | 1 | model and extracted core | met |
 | seq_bench: failed checks of the sequencer's testbench | at most 0 | 0 | | | RTL in Icarus | met |
 | seq_reset: outputs unknown after reset | at most 0 | 0 | | | RTL in Icarus | met |
 | flow_setup, flow_hold: worst slack at the slow and fast corners (ns) | at least 0 ns | 0.671, 0.202 | | | OpenROAD flow | met |
 | flow_route: violations after detailed routing | at most 0 | 0 | | | OpenROAD flow | met |
 
-The three planted faults were caught in the same run: the swapped S/H1 gate drive by rout_sh1, whose bench printed no figure at any corner with it, the full-size nMOS dummy by model_dnl (3.17 to 5.57 LSB over the three corners), and the sequencer's strobe flop clocked on the rising edge by seq_bench (1156 failed checks). The planted layout slip was caught by LVS in signoff/core.toml.
+The three planted faults were caught in the same run: the swapped S/H1 gate drive by rout_sh1, whose bench printed no figure at any corner with it, the full-size nMOS dummy by model_dnl (3.10 to 5.57 LSB over the three corners), and the sequencer's strobe flop clocked on the rising edge by seq_bench (1156 failed checks). The planted layout slip was caught by LVS in signoff/core.toml.
 
-The transfer figure is code + (2 I8 - b8 Iref) / Iref - 256 Iin / Iref, read from the currents of the comparator's feedback devices and of the mirror's RC switch late in C8. It shows the systematic error below one code, reference source included. Codes and transfer figures from the same run, at 500 kS/s, with the model's code and transfer figure from the post script of each run:
+The transfer figure is code + (2 I8 - b8 Iref) / Iref - 256 Iin / Iref, read from the currents of the comparator's feedback devices and of the mirror's RC switch in C8, after the stage has left reset and before the strobe. It shows the systematic error below one code, reference source included. Codes and transfer figures from the same run, at 500 kS/s, with the model's code and transfer figure from the post script of each run:
 
 | Iin (uA) | 0.2 | 1.3 | 2.9 | 4.98 | 5.02 | 6.7 | 8.1 | 9.8 |
 |---|---|---|---|---|---|---|---|---|
 | ideal | 5 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
 | tt code | 4 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
-| tt transfer (LSB) | -0.375 | -0.178 | -0.055 | -0.146 | +0.023 | +0.087 | +0.094 | +0.018 |
+| tt transfer (LSB) | -0.299 | -0.167 | -0.1 | -0.228 | -0.11 | -0.071 | -0.098 | -0.233 |
 | tt model code | 5 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
-| tt model transfer (LSB) | +0.071 | +0.037 | +0.014 | -0.099 | +0.12 | +0.028 | +0.02 | -0.049 |
-| ss_cold code | 4 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
-| ss_cold transfer (LSB) | -0.146 | -0.224 | -0.225 | -0.239 | -0.119 | -0.203 | -0.222 | -0.298 |
+| tt model transfer (LSB) | +0.068 | +0.034 | +0.011 | -0.101 | +0.117 | +0.025 | +0.017 | -0.052 |
+| ss_cold code | 4 | 33 | 73 | 127 | 128 | 171 | 207 | 250 |
+| ss_cold transfer (LSB) | -0.125 | -0.247 | -0.242 | -0.243 | -0.133 | -0.251 | -0.32 | -0.35 |
 | ss_cold model code | 4 | 32 | 73 | 127 | 128 | 171 | 207 | 250 |
-| ss_cold model transfer (LSB) | -0.638 | -0.562 | -0.466 | -0.289 | -0.433 | -0.288 | -0.213 | -0.084 |
-| ff_hot code | 5 | 33 | 74 | 128 | 129 | 171 | 207 | 251 |
-| ff_hot transfer (LSB) | +0.176 | +0.037 | +0.027 | +0.7 | +0.631 | +0.283 | +0.372 | +0.365 |
+| ss_cold model transfer (LSB) | -0.639 | -0.564 | -0.47 | -0.298 | -0.436 | -0.295 | -0.221 | -0.095 |
+| ff_hot code | 5 | 33 | 74 | 127 | 128 | 171 | 207 | 250 |
+| ff_hot transfer (LSB) | +0.26 | +0.038 | -0.078 | -0.264 | +0.362 | -0.091 | -0.092 | -0.182 |
 | ff_hot model code | 5 | 33 | 74 | 127 | 128 | 171 | 207 | 251 |
-| ff_hot model transfer (LSB) | +0.442 | +0.396 | +0.36 | +0.216 | +0.472 | +0.354 | +0.336 | +0.247 |
+| ff_hot model transfer (LSB) | +0.434 | +0.39 | +0.355 | +0.214 | +0.466 | +0.351 | +0.334 | +0.246 |
 
-At ff_hot the codes at 4.98, 5.02 and 9.8 uA read one high, and the model reads 127 and 128 where the transistors read 128 and 129 at the two mid-scale inputs. The doubling bench shows the cause: S/H3's measured sum, which follows a phase in which S/H3 held the opposite extreme on BUS, is 21.5 nA off at ff_hot and 0.5 uA. The model takes one copy error for the whole chain from two inputs, so it misses the transistors by up to 0.49 LSB of transfer figure at ss_cold, 0.2 uA, and by 0.48 at ff_hot, 4.98 uA. Power reads 241 to 265 uW over the eight inputs at tt. BUS is 0.71 V at the end of idle at tt, where S/H1 holds it in the reset state.
+At ff_hot every code now reads the ideal one, and 4.945, 4.955 and 4.96 uA, just below mid-scale, read 126. Before the comparator was held in reset through the steering at the start of each compare phase, it tripped 65 nA below zero in place at ff_hot, so the first bit of 4.98 and 5.02 uA came out one high with transfer figures of +0.70 and +0.63 LSB (Design failures, Trip in place). At ss_cold 0.2 and 2.9 uA read one low, with transfer figures of -0.13 and -0.24 LSB, close to a code edge. The model takes one copy error for the whole chain from two inputs, so it misses the transistors by up to 0.51 LSB of transfer figure at ss_cold, 0.2 uA, and by 0.48 at ff_hot, 4.98 uA. At ff_hot it reads 127 at 4.955 and 4.96 uA, one above the transistors. Power reads 257 to 287 uW over the eight inputs at tt. BUS is 0.71 V at the end of idle at tt, where S/H1 holds it in the reset state.
 
 ### Drawn core
 
 ![memory core](doc/core_layout.png)
 
-The core is 152.7 x 36.6 um (5,690 um2 in signoff's figure), drawn by layout/core.tcl. Each bias net runs between two VSS tracks. `signoff run signoff/core.toml` in the same clean-clone run passes DRC (KLayout's deck and Magic's full rules), LVS and extraction, and the planted layout slip is caught. On the extracted netlist, with the doubling bench that starts from the reset state, core_doubling reads 0.11 to 21.8 nA over the fifteen points, and misses only at ff_hot and 0.5 uA (21.8 nA), so the drawn core is not signed off.
+The core is 152.7 x 36.6 um (5,690 um2 in signoff's figure), drawn by layout/core.tcl. Each bias net runs between two VSS tracks. `signoff run signoff/core.toml` in the same clean-clone run passes DRC (KLayout's deck and Magic's full rules), LVS and extraction, and the planted layout slip is caught. On the extracted netlist, with the doubling bench that starts from the reset state, core_doubling reads 0.07 to 22.3 nA over the fifteen points, and misses only at ff_hot and 0.5 uA (22.3 nA), so the drawn core is not signed off.
 
 ### Noise estimate
 
@@ -120,13 +122,13 @@ Decoupling VBP and VBN below about 1 MHz was estimated on copies of the netlist 
 
 ### Model
 
-model/haicur_model.sv is a timed real-number model that runs the sequencer's own RTL. Each memory stores its input with a copy error a + b I, holds it with an output conductance g against the level of the phase that reads it, and settles with a time constant tau, so a sampling phase of length T leaves exp(-T/tau) of the previous value. Iref carries the mirror's error and the loss in the reference source's 100 MOhm, the column loses its BUS level over 200 MOhm, and the comparator decides 2 Ij + offset >= Iref. model/fit.tcl fits these at each corner from short runs of the doubling bench (0.5 and 9.5 uA, 50 ns phases only), the offset bench at its nominal sample and the mirror bench. The doubling bench sees the three copies in series, so one copy error is fitted and given to every memory. The model bench then converts a ramp of 16 points a code over every code, and every adc run's post script fits the model at its own corner and converts its own input (model_agree). The table was printed by `make model NOISE=tt:42.3,ss_cold:41.2,ff_hot:44.7` on 2026-12-25 on the tree of commit 29dcc2e, with the drawn core extracted.
+model/haicur_model.sv is a timed real-number model that runs the sequencer's own RTL. Each memory stores its input with a copy error a + b I, holds it with an output conductance g against the level of the phase that reads it, and settles with a time constant tau, so a sampling phase of length T leaves exp(-T/tau) of the previous value. Iref carries the mirror's error and the loss in the reference source's 100 MOhm, the column loses its BUS level over 200 MOhm, and the comparator decides 2 Ij + offset >= Iref. model/fit.tcl fits these at each corner from short runs of the doubling bench (0.5 and 9.5 uA, 50 ns phases only), the offset bench at its nominal sample, which finds the comparator's trip in place at the first compare of a frame, and the mirror bench. The doubling bench sees the three copies in series, so one copy error is fitted and given to every memory. The model bench then converts a ramp of 16 points a code over every code, and every adc run's post script fits the model at its own corner and converts its own input (model_agree). The table was printed by `make model NOISE=tt:42.3,ss_cold:41.2,ff_hot:44.7` on 2026-12-26 on the tree of commit 212c49c, with the drawn core extracted.
 
 | Corner | DNL (LSB) | INL, end points (LSB) | missing codes | a (nA) | b (ppm) | g, nMOS (nS) | g, S/H3 (nS) | tau, nMOS (ns) | tau, S/H3 (ns) | offset (nA) | Iref (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.188 | 0.128 | 0 | -2.03 | -291 | 15.6 | 0.13 | 5.24 | 1.30 | 0.68 | 9.9893 |
-| ss_cold | 0.253 | 0.157 | 0 | -7.54 | +584 | 15.3 | 10.0 | 5.05 | 5.71 | -0.30 | 9.9891 |
-| ff_hot | 0.313 | 0.157 | 0 | -4.25 | -317 | 25.6 | -8.74 | 5.10 | 0.96 | 0.65 | 9.9891 |
+| tt | 0.188 | 0.129 | 0 | -2.04 | -291 | 15.6 | -0.06 | 5.24 | 1.30 | 5.55 | 9.9893 |
+| ss_cold | 0.253 | 0.157 | 0 | -7.54 | +571 | 15.2 | 10.1 | 5.05 | 5.70 | -2.41 | 9.9891 |
+| ff_hot | 0.188 | 0.108 | 0 | -4.42 | -308 | 25.8 | -8.74 | 5.10 | 0.96 | 6.68 | 9.9891 |
 
 The conductances are read 30 to 48 ns after a 0.2 V step of the held output, the interval a phase gives, while the bias nodes still recover from the step, so they differ from the rout bench's figures and can read negative. tau is the mean of the two inputs, although it depends on the current (S/H1 reads 3.2 ns at 9.5 uA and 7.2 ns at 0.5 uA at tt).
 
@@ -134,9 +136,9 @@ With the held-current noise estimate above added to each stored sample (seeded, 
 
 | Corner | sigma (nA) | ideal code | one code off | two codes off | three or more |
 |---|---|---|---|---|---|
-| tt | 42.3 | 0.33 to 0.37 | 0.44 to 0.48 | 0.15 to 0.18 | 0.02 to 0.03 |
-| ss_cold | 41.2 | 0.23 to 0.46 | 0.38 to 0.48 | 0.14 to 0.24 | 0.02 to 0.10 |
-| ff_hot | 44.7 | 0.27 to 0.35 | 0.40 to 0.48 | 0.17 to 0.21 | 0.03 to 0.05 |
+| tt | 42.3 | 0.34 to 0.38 | 0.42 to 0.47 | 0.15 to 0.18 | 0.02 to 0.03 |
+| ss_cold | 41.2 | 0.23 to 0.45 | 0.39 to 0.48 | 0.14 to 0.24 | 0.02 to 0.10 |
+| ff_hot | 44.7 | 0.28 to 0.35 | 0.43 to 0.48 | 0.17 to 0.21 | 0.03 to 0.05 |
 
 The ranges span the eight locked inputs; ss_cold is worst at 0.2 uA, where the model's systematic error is largest. So at about 1.1 LSB rms of held-current noise only about a third of conversions read the ideal code. Added to the quantisation noise of 0.29 LSB rms, 1.08 LSB rms gives about 1.12 LSB rms in all, an effective resolution of about 6 bits at tt until the noise is lowered.
 
