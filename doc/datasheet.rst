@@ -174,6 +174,8 @@ Normal frame
 
 After reset the sequencer is in IDLE, which holds the I1 state without the input switch. S/H1 samples its own bias on BUS, so BUS never floats, and S/H3 samples its own bias with its output switches open, so that its first sum starts from a defined level. A rising clock edge with run high starts I1. While run stays high, each frame is followed directly by the I1 of the next. When run is low at the end of C8, the sequencer returns to IDLE.
 
+After power-up the reference mirror settles to within 0.05 % in 7.2 to 8.5 µs (Design failures, section Mirror kicked at the first steering edge), and conversions that end before then are not valid.
+
 Every gate switch opens at the clock edge. Steering switches follow through kit delay cells, close before open, so a held memory never floats and a memory leaves BUS only after its successor has joined. The strobe enable (EN15) rises at the falling clock edge in each Cj, 25 ns into the phase, and falls at the end of the phase. The drivers hold the comparator's transimpedance stage and its replica in reset, each with its output shorted to its input, outside Cj and until one RC delay after Cj's enable, and pass the strobe on after an equal RC delay, 9.4, 13.4 and 7.1 ns at tt, ss_cold and ff_hot. The stage therefore has half a phase from its release to the strobe, while the charge that S/H3's output and BUS bring from S/H3's sampling level is cleared by the stage in reset. When the mirror is not steered to BUS or CMP it is parked on a copy of the comparator's input stage, 40 to 100 mV below CMP's level.
 
 Output timing
