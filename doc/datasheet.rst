@@ -174,7 +174,7 @@ Normal frame
 
 After reset the sequencer is in IDLE, which holds the I1 state without the input switch. S/H1 samples its own bias on BUS, so BUS never floats, and S/H3 samples its own bias with its output switches open, so that its first sum starts from a defined level. A rising clock edge with run high starts I1. While run stays high, each frame is followed directly by the I1 of the next. When run is low at the end of C8, the sequencer returns to IDLE.
 
-After power-up the reference mirror settles to within 0.05 % in 7.2 to 8.5 µs (Design failures, section Mirror kicked at the first steering edge), and conversions that end before then are not valid.
+After power-up the reference mirror settles to within 0.05 % in 7.2 to 8.6 µs, and conversions that end before then are not valid. Its gate, tens of pF, charges from IREF itself. These figures come from the start-up bench (benches/startup.sp, ``signoff sim signoff/haicur.toml startup`` at tt, ss_cold and ff_hot on the extracted core, and in ``make corners``). The bench ramps VDD, the reference and the column from zero in 1 µs and holds the converter in reset. The mirror's output then comes within 0.05 % of its settled current 6.2 to 7.6 µs after VDD has settled, or 7.2 to 8.6 µs from the start of the ramp. 3 µs after VDD has settled it is still 11 to 19 % low.
 
 Every gate switch opens at the clock edge. Steering switches follow through kit delay cells, close before open, so a held memory never floats and a memory leaves BUS only after its successor has joined. The strobe enable (EN15) rises at the falling clock edge in each Cj, 25 ns into the phase, and falls at the end of the phase. The drivers hold the comparator's transimpedance stage and its replica in reset, each with its output shorted to its input, outside Cj and until one RC delay after Cj's enable, and pass the strobe on after an equal RC delay, 9.4, 13.4 and 7.1 ns at tt, ss_cold and ff_hot. The stage therefore has half a phase from its release to the strobe, while the charge that S/H3's output and BUS bring from S/H3's sampling level is cleared by the stage in reset. When the mirror is not steered to BUS or CMP it is parked on a copy of the comparator's input stage, 40 to 100 mV below CMP's level.
 

@@ -604,7 +604,9 @@ Mirror kicked at the first steering edge
    enables that are high in reset inverted and turns them back through kit
    inverters, and the operating point sees the reset state. The mirror
    then delivers 9,980 nA in C8 at tt. Its start-up from power-up to within
-   0.05 % takes 7.2 to 8.5 us, against 1.2 us for the first cut.
+   0.05 % took 7.2 to 8.5 us then, against 1.2 us for the first cut. The
+   datasheet (Operation, Normal frame) gives the present figure from the
+   start-up bench.
 
 Sequencer, drivers and benches
 ------------------------------
